@@ -1,0 +1,85 @@
+# eistapcells: layouts, netlists and views of the primitives, and the project's tests.
+#   make            every layout and view into build/ (the main job)
+#   make layout     the generators' Tcl, then Magic headless with the kit's magicrc
+#   make netlist    xschem netlists (mk/netlist.mk)
+#   make klvs       the kit's KLayout LVS (run_lvs.py --run_mode=deep) on each primitive
+#   make ring-check the guard-ring check of the gm arrays
+#   make test       pytest, every signoff run, klvs; prints signoff/pending at the end
+# Needs PDK_ROOT (the kit is $PDK_ROOT/ihp-sg13g2), magic, xschem, ngspice, klayout and signoff.
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: the IHP kit is looked up as $$PDK_ROOT/ihp-sg13g2)
+endif
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+KIT := $(PDK_ROOT)/ihp-sg13g2
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+RUN_LVS := $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
+# The working tree's package, also in the copies where signoff plants its faults.
+PY := PYTHONPATH=$(CURDIR) $(PYTHON)
+
+PRIMS := gmcell
+
+.PHONY: all layout views klvs ring-check test png clean
+all: layout netlist
+
+include mk/netlist.mk
+
+# Always redrawn: the faults patch the generators and rebuild with `make layout`.
+layout:
+	@mkdir -p build/layout
+	@set -e; for c in $(PRIMS); do \
+	  (cd build/layout && $(PY) -m eistapcells.cells.$$c --out $$c.tcl --gds $$c.gds --lef $$c.lef && \
+	   magic -dnull -noconsole -rcfile $(MAGICRC) $$c.tcl </dev/null >$$c.magic.log 2>&1) || \
+	   { tail -20 build/layout/$$c.magic.log >&2; echo "layout: $$c failed" >&2; exit 1; }; \
+	  if grep -q '^eistapcells:' build/layout/$$c.magic.log; then \
+	    grep '^eistapcells:' build/layout/$$c.magic.log >&2; exit 1; fi; \
+	  test -s build/layout/$$c.gds || { echo "layout: Magic wrote no GDS for $$c" >&2; exit 1; }; \
+	  echo "layout: build/layout/$$c.gds"; \
+	done
+
+# Copies the LEF abstracts just built over the committed ones (signoff's [[rebuilt]] compares them).
+views: layout
+	@mkdir -p views/lef
+	@for c in $(PRIMS); do cp build/layout/$$c.lef views/lef/$$c.lef; done
+
+# The kit's KLayout LVS reads MOS as M lines: xschem's LVS netlist mode writes them.
+build/netlist/%.cdl: xschem/%.sch $(NETLIST_RC)
+	@mkdir -p build/netlist "$$HOME/.xschem"
+	@rm -f $@; PDK=ihp-sg13g2 $(NETLIST_XSCHEM) -n -s -q -x -r --rcfile $(NETLIST_RC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' \
+	  -o build/netlist --netlist_filename $(notdir $@) $< </dev/null >$@.log 2>&1 || \
+	  { cat $@.log >&2; exit 1; }
+	@grep -q '^M' $@ || { echo "klvs: $@ has no M devices" >&2; exit 1; }
+
+klvs: layout $(PRIMS:%=build/netlist/%.cdl)
+	@set -e; for c in $(PRIMS); do \
+	  rm -rf build/klvs/$$c; mkdir -p build/klvs/$$c; \
+	  $(KLAYOUT_PYTHON) $(RUN_LVS) --layout=build/layout/$$c.gds --netlist=build/netlist/$$c.cdl \
+	    --run_dir=build/klvs/$$c --topcell=$$c --run_mode=deep >build/klvs/$$c/run.log 2>&1 || true; \
+	  if grep -q 'Comparison mode: PASS' build/klvs/$$c/run.log; then echo "klvs: $$c PASS"; \
+	  else tail -15 build/klvs/$$c/run.log >&2; echo "klvs: $$c FAIL" >&2; exit 1; fi; \
+	done
+
+# The guard-ring check needs the gm arrays, which are not drawn yet.
+ring-check:
+	@echo "ring-check: no gm array exists yet, so no ring can be checked" >&2; exit 1
+
+png: layout
+	@mkdir -p docs
+	@for c in $(PRIMS); do klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$c.gds \
+	  -rd png=docs/$$c.png -rd width=2400; done
+
+# Every step runs; the first failure decides the exit status, and the pending list is printed.
+test: all
+	@st=0; \
+	$(PY) -m pytest -q || st=1; \
+	signoff run signoff/prims.toml || st=1; \
+	signoff run signoff/afir.toml || st=1; \
+	$(MAKE) --no-print-directory klvs || st=1; \
+	echo "== signoff/pending (open items) =="; grep -vE '^\s*(#|$$)' signoff/pending; \
+	exit $$st
+
+clean:
+	rm -rf build

@@ -1,0 +1,77 @@
+"""Run one ngspice deck in batch mode in its own folder, with the kit's .spiceinit, and the
+corner headers used when a bench runs on the schematic without signoff."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+# Corners of signoff/afir.limits.toml: MOS corner, temperature (C), VDD (V), resistor corner.
+CORNERS = {
+    "tt": ("mos_tt", 27, 1.20, "res_typ"),
+    "ss_cold": ("mos_ss", -40, 1.08, "res_wcs"),
+    "ss_hot": ("mos_ss", 85, 1.08, "res_wcs"),
+    "ff_cold": ("mos_ff", -40, 1.32, "res_bcs"),
+    "ff_hot": ("mos_ff", 85, 1.32, "res_bcs"),
+    "sf": ("mos_sf", 27, 1.20, "res_typ"),
+    "fs": ("mos_fs", 27, 1.20, "res_typ"),
+}
+
+# Lines by which ngspice (or a control script's own check) says that a run is void.
+_ERROR = re.compile(r"^\s*(?:\S+-)?(?:error|fatal)\b|aborted|could not find|no such vector"
+                    r"|is not available|timestep too small|singular matrix", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    """ngspice could not run, exited non-zero, or reported an error."""
+
+
+def kit_dir() -> Path:
+    """The kit's folder under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise SimulationError(f"kit {KIT} not found under PDK_ROOT ({path})")
+    return path
+
+
+def corner_header(corner: str) -> str:
+    """Model, temperature and supply lines of a corner, from the kit's corner libraries."""
+    if corner not in CORNERS:
+        raise SimulationError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+    mos, temp_c, vdd_v, res = CORNERS[corner]
+    return (f"* {corner} (schematic run without signoff)\n"
+            f".lib cornerMOSlv.lib {mos}\n.lib cornerRES.lib {res}\n"
+            f".temp {temp_c}\n.param vdd={vdd_v}\n")
+
+
+def run(deck_text: str, run_dir: Path, name: str, timeout_s: float = 1800) -> str:
+    """Write run_dir/name.spice, run ngspice -b on it there, return its log; raise on failure."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(kit_dir() / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
+    deck = run_dir / f"{name}.spice"
+    deck.write_text(deck_text)
+    log = run_dir / f"{name}.log"
+    # The kit's .spiceinit finds its models through $PDK_ROOT/$PDK.
+    env = dict(os.environ, PDK=KIT)
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env,
+                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, timeout=timeout_s)
+    except FileNotFoundError as err:
+        raise SimulationError(f"ngspice not found: {err}") from err
+    except subprocess.TimeoutExpired as err:
+        raise SimulationError(f"ngspice ran past {timeout_s} s on {deck}") from err
+    log.write_text(proc.stdout)
+    if proc.returncode != 0:
+        raise SimulationError(f"ngspice exited {proc.returncode} on {deck} (log {log})")
+    bad = [ln.strip() for ln in proc.stdout.splitlines() if _ERROR.search(ln)]
+    if bad:
+        raise SimulationError(f"ngspice reported an error on {deck}: {bad[0]} (log {log})")
+    return proc.stdout

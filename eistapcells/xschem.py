@@ -1,0 +1,136 @@
+"""Write xschem 3.4 schematics (.sch text) of flat cells made of kit symbols.
+
+A device is (name, symbol, {pin: net}, {param: value}); name is the xschem instance name (the
+kit's MOS symbols prefix it with their spiceprefix X, so MN netlists as XMN). Each pin is tied to
+its net by a lab_pin label placed exactly on the pin, as read from the symbol's .sym file, so the
+drawing needs no wires. Ports are ipin, opin or iopin symbols in the subcircuit's port order.
+
+    python -m eistapcells.xschem gmcell xschem/gmcell.sch
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+XSCHEM_VERSION = "v {xschem version=3.4.7 file_version=1.2}"
+KIT_SYMBOL_DIR = Path("ihp-sg13g2") / "libs.tech" / "xschem"
+GENERATOR = "eistapcells.xschem"
+
+# Drawing grid of the placement, in xschem units.
+COLUMN_PITCH = 400
+ROW_PITCH = 200
+PORT_X = -300
+
+_PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{(.*)\}\s*$")
+_NAME = re.compile(r"(?:^|\s)name=(\S+)")
+_PORT_SYMBOL = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
+
+
+def kit_symbol_dir() -> Path:
+    """The kit's xschem library folder, from $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set: the kit's xschem symbols cannot be found")
+    return Path(root) / KIT_SYMBOL_DIR
+
+
+def symbol_pins(sym_path: Path) -> dict:
+    """Pin name -> (x, y) centre of its box, from the B lines on layer 5 of a .sym file."""
+    pins = {}
+    for line in Path(sym_path).read_text().splitlines():
+        m = _PIN.match(line)
+        if not m:
+            continue
+        name = _NAME.search(m.group(5))
+        if not name:
+            raise ValueError(f"{sym_path}: pin box without a name: {line}")
+        x0, y0, x1, y1 = (float(v) for v in m.group(1, 2, 3, 4))
+        pins[name.group(1)] = ((x0 + x1) / 2, (y0 + y1) / 2)
+    if not pins:
+        raise ValueError(f"{sym_path}: no pins (B 5 lines with a name)")
+    return pins
+
+
+def _num(v: float) -> str:
+    # xschem coordinates: whole numbers where they are, no float noise otherwise.
+    v = round(v, 4)
+    return str(int(v)) if v == int(v) else f"{v:g}"
+
+
+def _props(params: dict) -> str:
+    return "\n".join(f"{k}={v}" for k, v in params.items())
+
+
+def schematic(devices: list, ports: list, title: str, columns: int = 1,
+              symbol_dir: Path | None = None) -> str:
+    """The .sch text of a flat cell.
+
+    devices: [(name, symbol, {pin: net}, {param: value})], placed on a grid, column-major.
+    ports: [(net, direction)] in subcircuit order, direction in, out or inout.
+    title: one text line saying what made the file.
+    """
+    sdir = Path(symbol_dir) if symbol_dir else kit_symbol_dir()
+    out = [XSCHEM_VERSION, "G {}", "K {}", "V {}", "S {}", "E {}"]
+    out.append(f"T {{{title}}} {PORT_X} -160 0 0 0.3 0.3 {{}}")
+    rows = -(-len(devices) // columns)
+    for i, (name, symbol, conns, params) in enumerate(devices):
+        x, y = (i // rows) * COLUMN_PITCH, (i % rows) * ROW_PITCH
+        pins = {k.lower(): xy for k, xy in symbol_pins(sdir / symbol).items()}
+        unmatched = set(pins) ^ set(k.lower() for k in conns)
+        if unmatched:
+            raise ValueError(f"{name}: pins {sorted(unmatched)} of {symbol} are not matched")
+        out.append(f"C {{{symbol}}} {_num(x)} {_num(y)} 0 0 {{name={name}\n{_props(params)}\n}}")
+        for pin, net in conns.items():
+            px, py = pins[pin.lower()]
+            # A label on the right of the body reads rightwards (flip 1), one on the left leftwards.
+            flip = 1 if px > 0 else 0
+            out.append(f"C {{lab_pin.sym}} {_num(x + px)} {_num(y + py)} 0 {flip} "
+                       f"{{name=l_{name}_{pin} sig_type=std_logic lab={net}}}")
+    for k, (net, direction) in enumerate(ports):
+        sym = _PORT_SYMBOL[direction]
+        out.append(f"C {{{sym}}} {PORT_X} {k * 40} 0 0 {{name=p{k + 1} lab={net}}}")
+    return "\n".join(out) + "\n"
+
+
+def _um(v: float) -> str:
+    return f"{round(v, 4):g}u"
+
+
+def gmcell_devices(p) -> list:
+    """The devices of gmcell as the writer takes them, from p.devices() of GmCellParams
+    (netlist name -> (model, {pin: net}, w_um, l_um)), the one definition that the layout and
+    the schematic share. The kit's MOS symbols prefix X, so XMN is instance MN here."""
+    devices = []
+    for name, (model, pins, w_um, l_um) in p.devices().items():
+        if not name.startswith("X"):
+            raise ValueError(f"{name}: a kit MOS is a subcircuit, its name starts with X")
+        devices.append((name[1:], f"sg13g2_pr/{model}.sym", dict(pins),
+                        {"w": _um(w_um), "l": _um(l_um), "ng": 1, "m": 1, "model": model,
+                         "spiceprefix": "X"}))
+    return devices
+
+
+GMCELL_PORTS = [("in", "in"), ("out", "out"), ("en", "in"), ("enb", "in"),
+                ("vddg", "inout"), ("vss", "inout")]
+
+
+def gmcell_schematic(p) -> str:
+    """The .sch of gmcell at the sizes of p (a GmCellParams)."""
+    title = (f"generated by {GENERATOR} (python -m {GENERATOR} gmcell xschem/gmcell.sch); "
+             "do not edit")
+    return schematic(gmcell_devices(p), GMCELL_PORTS, title)
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2 or argv[0] != "gmcell":
+        print("usage: python -m eistapcells.xschem gmcell OUT.sch", file=sys.stderr)
+        return 2
+    from .cells.gmcell import GmCellParams
+    Path(argv[1]).write_text(gmcell_schematic(GmCellParams()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

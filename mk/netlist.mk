@@ -1,0 +1,32 @@
+# Netlists of the xschem views (included by the Makefile):
+#   build/netlist/gmcell.spice     .subckt gmcell, the schematic that LVS and the benches read
+#   build/netlist/tb_gmcell.spice  the testbench that eistapcells.benches.gmcell_op runs
+# xschem/xschemrc sources the kit's xschemrc from $PDK_ROOT and adds xschem/ for gmcell.sym.
+
+NETLIST_DIR := build/netlist
+NETLIST_XSCHEM ?= xschem
+NETLIST_RC := xschem/xschemrc
+# xschem may exit 1 and write nothing where $HOME has no .xschem folder (CI's HOME is empty).
+NETLIST_RUN = mkdir -p $(NETLIST_DIR) "$$HOME/.xschem" && rm -f $@ && \
+	PDK=ihp-sg13g2 $(NETLIST_XSCHEM) -n -s -q -x -r --rcfile $(NETLIST_RC) \
+	--tcl 'set undo_type memory; set top_is_subckt $(1)' \
+	-o $(NETLIST_DIR) --netlist_filename $(notdir $@) $< </dev/null >$@.log 2>&1 \
+	|| { cat $@.log >&2; echo "netlist: xschem failed on $<" >&2; exit 1; }; \
+	test -s $@ || { cat $@.log >&2; echo "netlist: xschem wrote nothing for $<" >&2; exit 1; }; \
+	if grep -q 'IS MISSING' $@; then echo "netlist: a symbol of $< is missing in $@" >&2; \
+	rm -f $@; exit 1; fi
+
+.PHONY: netlist schematics
+netlist: $(NETLIST_DIR)/gmcell.spice $(NETLIST_DIR)/tb_gmcell.spice
+
+$(NETLIST_DIR)/gmcell.spice: xschem/gmcell.sch $(NETLIST_RC)
+	@$(call NETLIST_RUN,1)
+	@grep -q '^\.subckt gmcell in out en enb vddg vss$$' $@ || \
+		{ echo "netlist: $@ has no .subckt gmcell in out en enb vddg vss" >&2; rm -f $@; exit 1; }
+
+$(NETLIST_DIR)/tb_gmcell.spice: xschem/tb_gmcell.sch xschem/gmcell.sym xschem/gmcell.sch $(NETLIST_RC)
+	@$(call NETLIST_RUN,0)
+
+# Rewrites the committed generated schematic after a change of the default sizes.
+schematics:
+	python3 -m eistapcells.xschem gmcell xschem/gmcell.sch

@@ -1,0 +1,63 @@
+"""The gm unit generator refuses parameters outside the kit's range, off the grid, not numbers,
+or for another kit, and names the parameter and the limit."""
+
+import math
+
+import pytest
+
+from eistapcells import tech
+from eistapcells.cells.gmcell import GmCellParams
+
+LENGTHS = ["ln_um", "lp_um", "lsn_um", "lsp_um"]
+WIDTHS = ["wn_um", "wp_um", "wsn_um", "wsp_um"]
+
+
+def test_defaults_are_accepted():
+    p = GmCellParams()
+    assert p.nser_n == 2 and len(p.devices()) == 5
+
+
+@pytest.mark.parametrize("name", WIDTHS + LENGTHS)
+def test_just_below_the_minimum(name):
+    lo = 0.15 if name in WIDTHS else 0.13
+    GmCellParams(**{name: lo})  # the limit itself is allowed
+    with pytest.raises(ValueError, match=rf"{name}: .*outside the kit's range {lo}\.\."):
+        GmCellParams(**{name: round(lo - tech.GRID_UM, 3)})
+
+
+@pytest.mark.parametrize("name", WIDTHS + LENGTHS)
+def test_just_above_the_maximum(name):
+    GmCellParams(**{name: 29.0})
+    with pytest.raises(ValueError, match=rf"{name}: .*\.\.29\.0 um"):
+        GmCellParams(**{name: 29.005})
+
+
+@pytest.mark.parametrize("name", WIDTHS + LENGTHS)
+@pytest.mark.parametrize("bad", ["0.5", None, True, math.nan, math.inf])
+def test_not_a_number(name, bad):
+    with pytest.raises(ValueError, match=rf"{name}: .*(not a number|not a finite number)"):
+        GmCellParams(**{name: bad})
+
+
+@pytest.mark.parametrize("name", WIDTHS + LENGTHS)
+def test_off_the_manufacturing_grid(name):
+    with pytest.raises(ValueError, match=rf"{name}: .*off the 0\.005 um manufacturing grid"):
+        GmCellParams(**{name: 0.3025})
+
+
+@pytest.mark.parametrize("bad", [0, 5, 1.5, "2", True])
+def test_series_count(bad):
+    with pytest.raises(ValueError, match="nser_n: .*whole number from 1 to 4"):
+        GmCellParams(nser_n=bad)
+
+
+def test_unknown_kit():
+    with pytest.raises(ValueError, match="kit: 'nokit' is not supported; only ihp-sg13g2 is"):
+        GmCellParams(kit="nokit")
+
+
+def test_series_devices_chain_from_out_to_sn():
+    devs = GmCellParams(nser_n=3).devices()
+    chain = [devs[f"XMN{i}"][1] for i in (1, 2, 3)]
+    assert [c["d"] for c in chain] == ["out", "nm1", "nm2"]
+    assert [c["s"] for c in chain] == ["nm1", "nm2", "sn"]
