@@ -5,6 +5,7 @@
 #   make klvs       the kit's KLayout LVS (run_lvs.py --run_mode=deep) on each primitive
 #   make ring-check the guard-ring check of the gm arrays
 #   make test       pytest, every signoff run, klvs; prints signoff/pending at the end
+#   make png, make datasheets   the layout pictures and figure tables of docs/
 # Needs PDK_ROOT (the kit is $PDK_ROOT/ihp-sg13g2), magic, xschem, ngspice, klayout and signoff.
 
 ifndef PDK_ROOT
@@ -21,7 +22,7 @@ PY := PYTHONPATH=$(CURDIR) $(PYTHON)
 
 PRIMS := gmcell
 
-.PHONY: all layout views klvs ring-check test png clean
+.PHONY: all layout views klvs ring-check test png datasheets clean
 all: layout netlist
 
 include mk/netlist.mk
@@ -70,6 +71,12 @@ png: layout
 	@mkdir -p docs
 	@for c in $(PRIMS); do klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$c.gds \
 	  -rd png=docs/$$c.png -rd width=2400; done
+
+# The figures table of docs/gmcell.md, from the last `signoff run signoff/prims.toml`.
+datasheets:
+	@test -f build/signoff/prims/report.json || { echo "datasheets: run signoff first" >&2; exit 1; }
+	$(PY) -m eistapcells.datasheet build/signoff/prims --config signoff/prims.toml --cell gmcell \
+	  > docs/gmcell_figures.md.tmp && mv docs/gmcell_figures.md.tmp docs/gmcell_figures.md
 
 # Every step runs; the first failure decides the exit status, and the pending list is printed.
 test: all

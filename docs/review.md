@@ -1,0 +1,32 @@
+# The project's review table
+
+Each finding of the plan's first design review (*eistapcells: design review of the plan*, first
+round, findings R1 to R8) and each case of the second review of the plan (issue 6, cases 1 to 4),
+with the test or run that answers it and its state. "Step" is the step of the plan's order of work
+(*eistapcells: architecture*, section 8) that builds the answer. Nothing here is answered yet
+unless its state says so.
+
+## First round (R1 to R8)
+
+| # | finding, in short | test or run that answers it | state |
+|---|---|---|---|
+| R1 | the stop band reached into the 48 MHz image, which only the sinc suppresses | model test: stop_atten_db over 2..64 MHz with and without the input prefilter; tones at 47.5, 16.1 and 32.1 MHz | open: step 2 (model), step 7 (tones) |
+| R2 | a constant-gm loop referenced to rhigh spreads the gain past its window; Ci read from netlist text hides the cap corner | corner run of a replica's unit gm held to 1/R of rppd against rhigh, with the spread of Ti/(R*Ci); a tf test that Ci moves with the cap corner | partly: the gmcell bench already holds gm at 1/R of a kit rppd at all seven corners (docs/gmcell.md: gm 0.378..0.471 uS); the rhigh comparison and the Ci test are open: step 3 (unit study), step 6 (tf) |
+| R3 | a unit in weak inversion makes the gain rise under the blocker, which a signed drop figure would pass | D2 corner study (gm/I and the describing-function gain change); blocker and blocker_tr rows as magnitudes | partly: gmcell's row gm_over_i <= 35 /V holds at all seven corners (worst 33.2 /V at ss_cold, docs/gmcell.md); the gain change itself is open: step 3, step 7 |
+| R4 | the carry-over transient saw only path A's first cap pair, from an operating point | the no_reset fault naming its cap; a tf test that flags a cap with carry-over | open: step 6, step 7 |
+| R5 | cutting one enable line leaves the other leg conducting | open_enable fault cut before a local enable buffer with a weak pull-down; the model's prediction of its effect with margin | open: step 2 (model prediction), step 4 (buffers), step 7 (fault) |
+| R6 | the static .op per tap state cannot see the charge a long unit moves when it toggles | D2 study of toggle charge and settling; tf step (2); tones at 9.98, 16.1, 32.1 MHz | open: step 3, step 6, step 7 |
+| R7 | forming a tone's response from one sample of each path is ill-conditioned | tones at input phases 0 and 90 degrees after a zero-input run; a test with a known synthetic response | open: step 2 (sampling plan), step 7 |
+| R8 | the transient benches did not fit the CI budget | docs/budget.md before the block is simulated; CI time of each landing | open: step 6; the CI time of this landing is that of `make test` (gmcell only) |
+
+## Second review of the plan (issue 6)
+
+Cases found by reading the plan; each held for the plan. Where the part is not built, the rule is
+written here and the case stands in signoff/pending as an `own:` row until its check exists.
+
+| case | what can go wrong | rule for the part | state |
+|---|---|---|---|
+| 1. start-up of the gm rail | the constant-gm loop has a second stable state at VDDG = 0 (no replica current, no drop across R, vref at 0), and every bench starts from a solved operating point, so no bench would see a chip that powers up with no gm | the VDDG regulator carries a start-up circuit that releases itself; an own check ramps VDD from 0 V with every node discharged, slowly and fast, at ss_cold and ff_hot, and requires VDDG to reach its .op value | not built yet: pending own:vddg_reg:startup (step 3 and the regulator) |
+| 2. the shared readout node | outA keeps the last sample on its load between two caps' readouts, so a load CL makes each sample a mix with the one before: with Ci = 10 pF and CL = 1 pF, y[n] = 0.91 x[n] + 0.09 y[n-1], 1.6 dB down at 0.25 MHz (hand calculation: 0.909 / (1 + 0.091) at z = -1), which takes f3db below its 0.39 MHz limit | the readout switch stays closed while its cap resets, so outA is reset with it; the datasheet states the largest load capacitance, and every bench of the block drives that load; the numpy model carries the output load's memory | not built yet: pending own:afir:readout_load (steps 2, 5 and 6) |
+| 3. switching current of the enable buffers | the supply row is the mean current with the code running, but a static .op mean leaves out the buffers' switching charge: about 2,760 toggles each 2 us at about 5 fF and 1.32 V is about 9 uA (hand calculation), enough to carry a 55 uA static figure past the 60 uA limit | tf takes idd_ua from the charge drawn from VDD over one full periodic window of a whole-block transient with both paths' codes running (or adds that measured switching charge to the static mean) | not built yet: pending own:afir:supply_switching (steps 4 and 6) |
+| 4. the blocker's real swing at the gm inputs | 300 mVpp differential is 75 mV peak a side; the prefilter passes 0.62..0.71 of it at 5.01 MHz, and 0.77 with R and C both 10% low, so 47..58 mV reaches the gm inputs, not 40 mV; the gain change grows about with the square of the swing | the D2 study averages the unit's gm over a sine of 75 mV times the prefilter's gain at 5.01 MHz at each corner (up to 58 mV) and applies the 1 dB limit there | not built yet: pending own:unit_study:blocker_swing (step 3) |
