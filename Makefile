@@ -75,7 +75,7 @@ png: layout
 # The figures table of docs/gmcell.md, from the last `signoff run signoff/prims.toml`.
 datasheets:
 	@test -f build/signoff/prims/report.json || { echo "datasheets: run signoff first" >&2; exit 1; }
-	$(PY) -m eistapcells.datasheet build/signoff/prims --config signoff/prims.toml --cell gmcell \
+	@$(PY) -m eistapcells.datasheet build/signoff/prims --config signoff/prims.toml --cell gmcell \
 	  > docs/gmcell_figures.md.tmp && mv docs/gmcell_figures.md.tmp docs/gmcell_figures.md
 
 # Every step runs; the first failure decides the exit status, and the pending list is printed.
