@@ -61,3 +61,12 @@ def test_series_devices_chain_from_out_to_sn():
     chain = [devs[f"XMN{i}"][1] for i in (1, 2, 3)]
     assert [c["d"] for c in chain] == ["out", "nm1", "nm2"]
     assert [c["s"] for c in chain] == ["nm1", "nm2", "sn"]
+
+
+def test_command_line_refuses_and_names_the_parameter(tmp_path, capsys):
+    from eistapcells.cells.gmcell import main
+    assert main(["--out", str(tmp_path / "x.tcl"), "--ln-um", "29.005"]) == 2
+    assert "ln_um: 29.005 um is outside the kit's range" in capsys.readouterr().err
+    assert main(["--out", str(tmp_path / "x.tcl"), "--kit", "nokit"]) == 2
+    assert "kit: 'nokit' is not supported" in capsys.readouterr().err
+    assert not (tmp_path / "x.tcl").exists()

@@ -239,8 +239,8 @@ def main(argv=None) -> int:
     ap.add_argument("--gds", help="GDS path the script writes")
     ap.add_argument("--lef", help="LEF path the script writes")
     for f in fields(GmCellParams):
-        ap.add_argument("--" + f.name.replace("_", "-"), dest=f.name,
-                        type=str if f.name == "kit" else float, default=f.default)
+        kind = {"kit": str, "nser_n": int}.get(f.name, float)
+        ap.add_argument("--" + f.name.replace("_", "-"), dest=f.name, type=kind, default=f.default)
     args = ap.parse_args(argv)
     try:
         p = GmCellParams(**{f.name: getattr(args, f.name) for f in fields(GmCellParams)})
