@@ -21,24 +21,41 @@ RUN_LVS := $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
 PY := PYTHONPATH=$(CURDIR) $(PYTHON)
 
 PRIMS := gmcell
+# Other sizes of the gm unit, drawn by the same generator and signed off for DRC, LVS and
+# extraction (signoff/prims.toml), so that the generator holds beyond its default size.
+GMCELL_SIZES := gmcell_n1 gmcell_n3 gmcell_wide
+gmcell_n1_ARGS := --nser-n 1 --wn-um 0.3 --ln-um 20 --wp-um 0.5 --lp-um 4
+gmcell_n3_ARGS := --nser-n 3 --ln-um 10 --wp-um 1.0 --lp-um 8 --wsn-um 0.5 --wsp-um 0.5
+gmcell_wide_ARGS := --nser-n 1 --wn-um 2.0 --ln-um 3 --wp-um 3 --lp-um 3
 
-.PHONY: all layout views klvs ring-check test png datasheets clean
-all: layout netlist
+.PHONY: all layout sizes views klvs ring-check test png datasheets clean
+all: layout sizes netlist
 
 include mk/netlist.mk
 
-# Always redrawn: the faults patch the generators and rebuild with `make layout`.
+# Always redrawn, each cell in a folder of its own emptied first (Magic would otherwise read the
+# device subcells of an earlier run from disk); the faults patch the generators and rebuild here.
+LAYOUT_RUN = rm -rf build/layout/$(1); mkdir -p build/layout/$(1); \
+	  (cd build/layout/$(1) && $(PY) -m eistapcells.cells.$(2) --cell $(1) --out $(1).tcl \
+	     --gds ../$(1).gds --lef ../$(1).lef $(3) && \
+	   magic -dnull -noconsole -rcfile $(MAGICRC) $(1).tcl </dev/null >magic.log 2>&1) || \
+	   { tail -20 build/layout/$(1)/magic.log >&2; echo "layout: $(1) failed" >&2; exit 1; }; \
+	  if grep -q '^eistapcells:' build/layout/$(1)/magic.log; then \
+	    grep '^eistapcells:' build/layout/$(1)/magic.log >&2; exit 1; fi; \
+	  test -s build/layout/$(1).gds || { echo "layout: Magic wrote no GDS for $(1)" >&2; exit 1; }; \
+	  echo "layout: build/layout/$(1).gds"
+
 layout:
-	@mkdir -p build/layout
-	@set -e; for c in $(PRIMS); do \
-	  (cd build/layout && $(PY) -m eistapcells.cells.$$c --out $$c.tcl --gds $$c.gds --lef $$c.lef && \
-	   magic -dnull -noconsole -rcfile $(MAGICRC) $$c.tcl </dev/null >$$c.magic.log 2>&1) || \
-	   { tail -20 build/layout/$$c.magic.log >&2; echo "layout: $$c failed" >&2; exit 1; }; \
-	  if grep -q '^eistapcells:' build/layout/$$c.magic.log; then \
-	    grep '^eistapcells:' build/layout/$$c.magic.log >&2; exit 1; fi; \
-	  test -s build/layout/$$c.gds || { echo "layout: Magic wrote no GDS for $$c" >&2; exit 1; }; \
-	  echo "layout: build/layout/$$c.gds"; \
-	done
+	@set -e; $(foreach c,$(PRIMS),$(call LAYOUT_RUN,$(c),$(c),);)
+
+# The other sizes: layout, and the schematic of the same sizes netlisted by xschem.
+sizes:
+	@set -e; mkdir -p build/xschem; $(foreach c,$(GMCELL_SIZES),$(call LAYOUT_RUN,$(c),gmcell,$($(c)_ARGS)); \
+	  $(PY) -m eistapcells.xschem gmcell build/xschem/$(c).sch $($(c)_ARGS);)
+	@$(MAKE) --no-print-directory $(GMCELL_SIZES:%=build/netlist/%.spice)
+
+build/netlist/gmcell_%.spice: build/xschem/gmcell_%.sch $(NETLIST_RC)
+	@$(call NETLIST_RUN,1)
 
 # Copies the LEF abstracts just built over the committed ones (signoff's [[rebuilt]] compares them).
 views: layout
@@ -46,16 +63,23 @@ views: layout
 	@for c in $(PRIMS); do cp build/layout/$$c.lef views/lef/$$c.lef; done
 
 # The kit's KLayout LVS reads MOS as M lines: xschem's LVS netlist mode writes them.
-build/netlist/%.cdl: xschem/%.sch $(NETLIST_RC)
-	@mkdir -p build/netlist "$$HOME/.xschem"
-	@rm -f $@; PDK=ihp-sg13g2 $(NETLIST_XSCHEM) -n -s -q -x -r --rcfile $(NETLIST_RC) \
+CDL_RUN = mkdir -p build/netlist "$$HOME/.xschem"; rm -f $@; \
+	  PDK=ihp-sg13g2 $(NETLIST_XSCHEM) -n -s -q -x -r --rcfile $(NETLIST_RC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' \
 	  -o build/netlist --netlist_filename $(notdir $@) $< </dev/null >$@.log 2>&1 || \
-	  { cat $@.log >&2; exit 1; }
-	@grep -q '^M' $@ || { echo "klvs: $@ has no M devices" >&2; exit 1; }
+	  { cat $@.log >&2; exit 1; }; \
+	  grep -q '^M' $@ || { echo "klvs: $@ has no M devices" >&2; exit 1; }
 
-klvs: layout $(PRIMS:%=build/netlist/%.cdl)
-	@set -e; for c in $(PRIMS); do \
+build/netlist/%.cdl: xschem/%.sch $(NETLIST_RC)
+	@$(CDL_RUN)
+
+build/netlist/gmcell_%.cdl: build/xschem/gmcell_%.sch $(NETLIST_RC)
+	@$(CDL_RUN)
+
+KLVS_CELLS := $(PRIMS) $(GMCELL_SIZES)
+klvs: layout sizes
+	@$(MAKE) --no-print-directory $(KLVS_CELLS:%=build/netlist/%.cdl)
+	@set -e; for c in $(KLVS_CELLS); do \
 	  rm -rf build/klvs/$$c; mkdir -p build/klvs/$$c; \
 	  $(KLAYOUT_PYTHON) $(RUN_LVS) --layout=build/layout/$$c.gds --netlist=build/netlist/$$c.cdl \
 	    --run_dir=build/klvs/$$c --topcell=$$c --run_mode=deep >build/klvs/$$c/run.log 2>&1 || true; \

@@ -123,12 +123,19 @@ def gmcell_schematic(p) -> str:
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2 or argv[0] != "gmcell":
-        print("usage: python -m eistapcells.xschem gmcell OUT.sch", file=sys.stderr)
+    import argparse
+    from .cells.gmcell import add_arguments, from_arguments
+    ap = argparse.ArgumentParser(description="Write the xschem schematic of gmcell.")
+    ap.add_argument("cell", choices=["gmcell"])
+    ap.add_argument("out", help=".sch file to write")
+    add_arguments(ap)
+    args = ap.parse_args(argv)
+    try:
+        text = gmcell_schematic(from_arguments(args))
+    except ValueError as err:
+        print(f"xschem: {err}", file=sys.stderr)
         return 2
-    from .cells.gmcell import GmCellParams
-    Path(argv[1]).write_text(gmcell_schematic(GmCellParams()))
+    Path(args.out).write_text(text)
     return 0
 
 

@@ -70,3 +70,12 @@ def test_command_line_refuses_and_names_the_parameter(tmp_path, capsys):
     assert main(["--out", str(tmp_path / "x.tcl"), "--kit", "nokit"]) == 2
     assert "kit: 'nokit' is not supported" in capsys.readouterr().err
     assert not (tmp_path / "x.tcl").exists()
+
+
+def test_short_gates_are_refused_by_the_drawing():
+    # The in bridge needs the two gate strips to overlap; the refusal names both lengths.
+    from eistapcells import kitgeom
+    from eistapcells.cells import gmcell
+    p = GmCellParams(nser_n=1, ln_um=2.0, lp_um=2.0)
+    with pytest.raises(ValueError, match="ln_um 2.0 um and lp_um 2.0 um"):
+        gmcell.layout_script(p, kitgeom.probe(gmcell.device_table(p)))

@@ -100,12 +100,14 @@ def device_table(p: GmCellParams) -> dict:
 
 # Layout pitches (um), each from the rule it serves.
 SD_GAP = 0.60          # contact to contact between devices in a row: Act.b with the dog-bones
-ROW_PITCH = 1.40       # row to row: NW.d below the well, Gat.b and M1.b between gate strips
+ROW_GAP = 0.425        # between the rows' device boxes: NW.d, Gat.b, M1.b and M2.b across it
 TAP_GAP = 0.30         # diffusion to tap: pSD.i / pSD.j (0.30 from the gate) and Act.b
 PTAP_W, TAP_H = 0.60, 0.40   # pSD.k: the tap's pSD at least 0.25 um^2
 NTAP_W = tech.RULES["ntap_min_width"]
 PIN_EXT = 0.40         # enable pins below and above the rows, wide enough for M2.d
-PSTRIP_TOP = 0.60      # NMOS row line to the top of the substrate tap strip under it
+STRIP_GAP = 0.075      # NMOS device boxes to the substrate tap strip under them (M1.b to a gate strip)
+STRIP_FROM_GATE = 0.36  # NMOS gate edge to that strip: pSD.j (0.30) and the tap's pSD enclosure
+BRIDGE_MIN = 1.0       # least overlap of the NMOS and PMOS gate strips that carries the in bridge
 
 
 def layout_script(p: GmCellParams, geom: dict, cell: str = "gmcell",
@@ -120,9 +122,12 @@ def layout_script(p: GmCellParams, geom: dict, cell: str = "gmcell",
 
 def _draw(p: GmCellParams, geom: dict, cell: str, x_out: float, yn: float) -> MagicScript:
     s = MagicScript(cell)
-    yp = yn + ROW_PITCH
-    # Right-align both rows on the output contact.
     gn, gns, gp, gps = geom["xn"], geom["xns"], geom["xp"], geom["xps"]
+    # Row lines run through the diffusion contacts; the rows' device boxes keep ROW_GAP apart.
+    top_n = max(g.height_um - g.labels["D"][1] for g in (gn, gns))
+    bot_p = max(g.labels["D"][1] for g in (gp, gps))
+    yp = tech.snap(yn + top_n + ROW_GAP + bot_p)
+    # Right-align both rows on the output contact.
     place, kinds = {}, {}
 
     def put(inst, lab, x, y, kind=None):
@@ -176,7 +181,10 @@ def _draw(p: GmCellParams, geom: dict, cell: str, x_out: float, yn: float) -> Ma
     s.paint("metal1", Rect(ptap.x0 + 0.05, yn - m1h, moved("xns", gns.sd_m1["D"]).x1, yn + m1h))
     s.comment("a substrate tap strip under the whole NMOS row: no N+ diffusion is more than")
     s.comment("20 um from a tie (LU.b); clear of the switch's gate strip above it (M1.b)")
-    strip = Rect(ptap.x0, yn - PSTRIP_TOP - TAP_H, tech.snap(x_out + 0.3), yn - PSTRIP_TOP)
+    bot_n = max(g.labels["D"][1] for g in (gn, gns))
+    below = max(bot_n + STRIP_GAP, max(p.wn_um, p.wsn_um) / 2 + STRIP_FROM_GATE)
+    strip = Rect(ptap.x0, tech.snap(yn - below - TAP_H), tech.snap(x_out + 0.3),
+                 tech.snap(yn - below))
     s.paint("psubdiff", strip)
     sy = tech.snap((strip.y0 + strip.y1) / 2)
     s.paint("psubdiffcont", Rect(strip.x0 + 0.07, sy - 0.08, strip.x1 - 0.07, sy + 0.08))
@@ -193,8 +201,11 @@ def _draw(p: GmCellParams, geom: dict, cell: str, x_out: float, yn: float) -> Ma
     vddg_m1 = Rect(ntap.x0 + 0.02, yp - 0.13, ntap.x1 - 0.02, yp + 0.13)
     s.paint("metal1", vddg_m1)
     s.paint("metal1", Rect(ntap.x0 + 0.02, yp - m1h, moved("xps", gps.sd_m1["D"]).x1, yp + m1h))
-    well = Rect(ntap.x0 - tech.RULES["NW.e_encl_ntap"], yp - 0.46,
-                tech.snap(x_out + 0.15 + tech.RULES["NW.c_encl_pdiff"]), yp + 0.46)
+    pdiff_half = max(p.wp_um / 2, p.wsp_um / 2, 0.15)   # 0.15: the contacts' dog-bone
+    half = tech.snap(max(pdiff_half + tech.RULES["NW.c_encl_pdiff"],
+                         TAP_H / 2 + tech.RULES["NW.e_encl_ntap"]))
+    well = Rect(ntap.x0 - tech.RULES["NW.e_encl_ntap"], yp - half,
+                tech.snap(x_out + 0.15 + tech.RULES["NW.c_encl_pdiff"]), yp + half)
     s.paint("nwell", well)
 
     s.comment("in: Metal2 along the series NMOS gate strips, and a bridge up to the PMOS gate strip")
@@ -204,6 +215,10 @@ def _draw(p: GmCellParams, geom: dict, cell: str, x_out: float, yn: float) -> Ma
     gn_m2, gp_m2 = strips[0], moved("xp", gp.gate_m2)
     bx0 = tech.snap(max(gn_m2.x0, gp_m2.x0) + 0.5)
     bx1 = tech.snap(min(gn_m2.x1, gp_m2.x1) - 0.5)
+    if bx1 - bx0 < BRIDGE_MIN:
+        raise ValueError(f"ln_um {p.ln_um} um and lp_um {p.lp_um} um: the NMOS and PMOS gate "
+                         f"strips overlap by under {BRIDGE_MIN + 1.0} um, too little for the in "
+                         f"bridge (the shorter gate must be about 2.3 um or more)")
     in_m2 = Rect(bx0, gn_m2.y0, bx1, gp_m2.y1)
     s.paint("metal2", in_m2)
 
@@ -233,23 +248,34 @@ def _draw(p: GmCellParams, geom: dict, cell: str, x_out: float, yn: float) -> Ma
     return s
 
 
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="Write the Magic Tcl of gmcell.")
-    ap.add_argument("--out", required=True, help="Tcl file to write")
-    ap.add_argument("--gds", help="GDS path the script writes")
-    ap.add_argument("--lef", help="LEF path the script writes")
+def add_arguments(ap: argparse.ArgumentParser) -> None:
+    """One option a size parameter (--wn-um, --ln-um, --nser-n, ...), defaults as GmCellParams."""
     for f in fields(GmCellParams):
         kind = {"kit": str, "nser_n": int}.get(f.name, float)
         ap.add_argument("--" + f.name.replace("_", "-"), dest=f.name, type=kind, default=f.default)
+
+
+def from_arguments(args) -> GmCellParams:
+    return GmCellParams(**{f.name: getattr(args, f.name) for f in fields(GmCellParams)})
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="Write the Magic Tcl of gmcell.")
+    ap.add_argument("--out", required=True, help="Tcl file to write")
+    ap.add_argument("--cell", default="gmcell", help="cell name (default gmcell)")
+    ap.add_argument("--gds", help="GDS path the script writes")
+    ap.add_argument("--lef", help="LEF path the script writes")
+    add_arguments(ap)
     args = ap.parse_args(argv)
     try:
-        p = GmCellParams(**{f.name: getattr(args, f.name) for f in fields(GmCellParams)})
+        p = from_arguments(args)
+        geom = kitgeom.probe(device_table(p))
+        text = layout_script(p, geom, cell=args.cell, gds_path=args.gds, lef_path=args.lef)
     except ValueError as err:
         print(f"gmcell: {err}", file=sys.stderr)
         return 2
-    geom = kitgeom.probe(device_table(p))
     with open(args.out, "w") as f:
-        f.write(layout_script(p, geom, gds_path=args.gds, lef_path=args.lef))
+        f.write(text)
     return 0
 
 

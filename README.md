@@ -13,7 +13,7 @@ pseudo-differential paths, 8-bit gmDACs on cap_cmim, 1 MHz out, 1.2 V).
 
 | primitive | what it is | state |
 |---|---|---|
-| gmcell | push-pull inverter gm unit with NMOS and PMOS enable switches in its source legs; ports in out en enb vddg vss | drawn, DRC and LVS clean, benched at seven corners (docs/gmcell.md) |
+| gmcell | push-pull inverter gm unit with NMOS and PMOS enable switches in its source legs; ports in out en enb vddg vss | drawn, DRC and LVS clean, benched at seven corners (docs/gmcell.md); three more sizes (gmcell_n1, gmcell_n3, gmcell_wide) drawn and matched on every run |
 
 The filter block, the other primitives (gm array, capacitor bank, guard ring, shielded line) and
 the filter's benches are not built yet: signoff/pending lists every open item.
@@ -62,6 +62,7 @@ rows). `make test` and CI print it last. The specification itself is locked:
     tests/              pytest
     views/lef/          LEF abstracts (kept equal to the built ones by signoff's rebuilt check)
     docs/               the review table, datasheets of the primitives
-    Makefile, mk/       make, make layout, make netlist, make klvs, make ring-check, make test
+    Makefile, mk/       make, make layout, make sizes, make netlist, make klvs, make ring-check,
+                        make test
 
 Built files (Tcl, .mag, GDS, netlists, logs) go to build/, which git ignores.

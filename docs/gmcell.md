@@ -35,7 +35,7 @@ switch of 0.15/0.5 leaked 3.5 nA into the output of an off unit where 0.15/0.13 
 
 ![gmcell, right end: the PMOS row, the output and the in bridge](gmcell_right.png)
 
-62.21 x 3.315 um (signoff's area figure: 208.2 um^2). Two rows of horizontal devices (gate length along x) from the kit's
+62.21 x 3.25 um (signoff's area figure: 204.2 um^2). Two rows of horizontal devices (gate length along x) from the kit's
 Magic generators, right-aligned on the output: the NMOS row (switch, then the two series devices)
 above a substrate-tap strip that runs its whole length (no N+ diffusion more than 20 um from a tie,
 LU.b), and the PMOS row in one n-well with a 1 um n-tap at its left. Each device has one gate
@@ -47,7 +47,12 @@ that the kit's generator reports when drawn once (eistapcells/kitgeom.py) and ch
 again when Magic runs, so a change in the kit stops `make layout` instead of misconnecting.
 
 The shape is long and thin because of the 58 um NMOS; the array issue tiles it as it is, or the
-unit study folds it.
+unit study folds it. The row pitch, the tap strip and the well follow the devices' own extents, so
+other sizes draw as well: `make sizes` draws three more (gmcell_n1: one 0.3/20 NMOS and a 0.5/4
+PMOS; gmcell_n3: three 0.15/10 NMOS, a 1.0/8 PMOS and 0.5 um switches; gmcell_wide: 2.0/3 and 3.0/3),
+and every `signoff run signoff/prims.toml` checks their DRC, LVS and extraction, and `make klvs`
+the kit's LVS. The one limit of the drawing: the shorter of the NMOS and PMOS gates must be about
+2.3 um or longer, to carry the bridge that joins the gates; the generator refuses shorter.
 
 ## Bench gmcell_op
 
