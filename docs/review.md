@@ -17,7 +17,7 @@ unless its state says so.
 | R5 | cutting one enable line leaves the other leg conducting | open_enable fault cut before a local enable buffer with a weak pull-down; the model's prediction of its effect with margin | open: step 2 (model prediction), step 4 (buffers), step 7 (fault) |
 | R6 | the static .op per tap state cannot see the charge a long unit moves when it toggles | D2 study of toggle charge and settling; tf step (2); tones at 9.98, 16.1, 32.1 MHz | open: step 3, step 6, step 7 |
 | R7 | forming a tone's response from one sample of each path is ill-conditioned | tones at input phases 0 and 90 degrees after a zero-input run; a test with a known synthetic response | open: step 2 (sampling plan), step 7 |
-| R8 | the transient benches did not fit the CI budget | docs/budget.md before the block is simulated; CI time of each landing | open: step 6; the CI time of this landing is that of `make test` (gmcell only) |
+| R8 | the transient benches did not fit the CI budget | docs/budget.md before the block is simulated; CI time of each landing | open: step 6; so far CI holds gmcell alone: `.ci/run` on a clean clone of commit e843a8b took 79 s on this 8-core machine |
 
 ## Second review of the plan (issue 6)
 
