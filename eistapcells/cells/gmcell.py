@@ -101,13 +101,13 @@ def device_table(p: GmCellParams) -> dict:
 # Layout pitches (um), each from the rule it serves.
 SD_GAP = 0.60          # contact to contact between devices in a row: Act.b with the dog-bones
 ROW_GAP = 0.425        # between the rows' device boxes: NW.d, Gat.b, M1.b and M2.b across it
-TAP_GAP = 0.30         # diffusion to tap: pSD.i / pSD.j (0.30 from the gate) and Act.b
+TAP_GAP = tech.RULES["pSD.j_nfet_ptap"]   # diffusion to tap: pSD.i / pSD.j, and Act.b
 PTAP_W, TAP_H = 0.60, 0.40   # pSD.k: the tap's pSD at least 0.25 um^2
 NTAP_W = tech.RULES["ntap_min_width"]
 PIN_EXT = 0.40         # enable pins below and above the rows, wide enough for M2.d
 STRIP_GAP = 0.075      # NMOS device boxes to the substrate tap strip under them (M1.b to a gate strip)
 STRIP_FROM_GATE = 0.36  # NMOS gate edge to that strip: pSD.j (0.30) and the tap's pSD enclosure
-BRIDGE_MIN = 1.0       # least overlap of the NMOS and PMOS gate strips that carries the in bridge
+BRIDGE_MIN = 1.0       # least width of the in bridge, 0.5 um inside both gate strips' ends
 
 
 def layout_script(p: GmCellParams, geom: dict, cell: str = "gmcell",
@@ -217,8 +217,8 @@ def _draw(p: GmCellParams, geom: dict, cell: str, x_out: float, yn: float) -> Ma
     bx1 = tech.snap(min(gn_m2.x1, gp_m2.x1) - 0.5)
     if bx1 - bx0 < BRIDGE_MIN:
         raise ValueError(f"ln_um {p.ln_um} um and lp_um {p.lp_um} um: the NMOS and PMOS gate "
-                         f"strips overlap by under {BRIDGE_MIN + 1.0} um, too little for the in "
-                         f"bridge (the shorter gate must be about 2.3 um or more)")
+                         f"strips overlap too little for the in bridge (the shorter gate must "
+                         f"be about 2.3 um or more)")
     in_m2 = Rect(bx0, gn_m2.y0, bx1, gp_m2.y1)
     s.paint("metal2", in_m2)
 
