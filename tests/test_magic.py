@@ -1,4 +1,4 @@
-"""The Tcl writer on a tiny known cell equals a committed fixture; bad input is refused."""
+"""The Tcl writer on a tiny known cell equals a committed case (tests/cases); bad input is refused."""
 
 import pathlib
 
@@ -6,7 +6,7 @@ import pytest
 
 from eistapcells.magic import MagicScript, Rect
 
-FIXTURE = pathlib.Path(__file__).parent / "fixtures" / "tiny_cell.tcl"
+CASE = pathlib.Path(__file__).parent / "cases" / "tiny_cell.tcl"
 
 
 def tiny_cell() -> str:
@@ -19,8 +19,8 @@ def tiny_cell() -> str:
     return s.finish(gds_path="tiny.gds", lef_path="tiny.lef")
 
 
-def test_tiny_cell_equals_fixture():
-    assert tiny_cell() == FIXTURE.read_text()
+def test_tiny_cell_equals_its_case():
+    assert tiny_cell() == CASE.read_text()
 
 
 def test_bounding_box_takes_devices_and_paint():
