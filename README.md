@@ -11,12 +11,32 @@ pseudo-differential paths, 8-bit gmDACs on cap_cmim, 1 MHz out, 1.2 V).
 
 ## What is here now
 
+Every primitive of the plan, and where it stands. A primitive that is not built has rows in
+`signoff/pending` (`own:NAME:cell` for the layout, `own:NAME:xschem` for its symbol and netlist).
+
 | primitive | what it is | state |
 |---|---|---|
-| gmcell | push-pull inverter gm unit with NMOS and PMOS enable switches in its source legs; ports in out en enb vddg vss | drawn, DRC and LVS clean, benched at seven corners (docs/gmcell.md); three more sizes (gmcell_n1, gmcell_n3, gmcell_wide) drawn and matched on every run |
+| gmcell | push-pull inverter gm unit with NMOS and PMOS enable switches in its source legs; ports in out en enb vddg vss | drawn and signed off (SIGNOFF PASS in `signoff run signoff/prims.toml`), benched at seven corners (docs/gmcell.md); three more sizes (gmcell_n1, gmcell_n3, gmcell_wide) drawn and matched on every run; its mismatch is open (own:gmcell:mismatch) |
+| vddg_reg | the gm rail: constant-gm replica regulator on rppd with start-up, decoupling and vref | not built: own:vddg_reg:cell, own:vddg_reg:xschem, own:vddg_reg:startup |
+| gmarray | the gmDACs: folded units in rows with dummies on every side, segments placed common-centroid, one output spine a half | not built: own:gmarray:cell, own:gmarray:xschem (and the placer and its checker: own:placer:cell, own:centroid:check) |
+| enbuf | local enable buffer with a weak pull-down at its input (EN and ENB at the array) | not built: own:enbuf:cell, own:enbuf:xschem |
+| guardring | closed p+ substrate ring, and n-well ring for PMOS rows | not built: own:guardring:cell, own:guardring:xschem (and the ring check: own:ring:check) |
+| shieldline | digital line between grounded shields below and beside | not built: own:shieldline:cell, own:shieldline:xschem |
+| capbank | cap_cmim integration pairs (ping-pong, common-centroid) with a dummy ring | not built: own:capbank:cell, own:capbank:xschem |
+| capswitch | a half's switches: integrate select, readout, differential reset, weak switch to vref | not built: own:capswitch:cell, own:capswitch:xschem |
+| prefilter | first-order input prefilter, rppd into cap_cmim, pole 4..5 MHz | not built: own:prefilter:cell, own:prefilter:xschem |
+| cmfb | continuous-time common-mode feedback, rhigh sense, inverter transconductors | not built: own:cmfb:cell, own:cmfb:xschem |
 
-The filter block, the other primitives (gm array, capacitor bank, guard ring, shielded line) and
-the filter's benches are not built yet: signoff/pending lists every open item.
+The filter block and its benches are not built yet; its numbers are: the 8-bit code and its
+precorrection (`eistapcells/coeffs.py`), the numpy model that the benches will feed with measured
+tables (`eistapcells/model.py`), the PWL sources of the enable lines and cap phases
+(`eistapcells/pwl.py`), and the study that fixes the design point (docs/coeffs.md).
+
+The filter's code, and the model's figures for a table of measured gm:
+
+    python3 -m eistapcells.coeffs --atten-db 86 --prefilter-mhz 4.5
+    python3 -m eistapcells.model TABLES.json       # JSON keys: see eistapcells.model.Tables
+    python3 -m eistapcells.pwl --code 1,2,4,... --windows 3 --out pwl.spice
 
 A gm unit of another size:
 
@@ -48,20 +68,28 @@ On a fresh machine with the tools below, from the repository's root:
 
 ## Open items
 
-`signoff/pending` is the one list of what is not met or not built yet: every row, cell and fault
-of the filter's specification that is not built, and the project's own listed misses (`own:`
-rows). `make test` and CI print it last. The specification itself is locked:
+`signoff/pending` is the one list of what is not met or not built yet: every row, cell, fault and
+view of the filter's specification that is not built, its stretch rows (which signoff only notes,
+so they stand as `own:afir:` rows), the later releases that the plan names, and the project's own
+listed misses (`own:` rows). It is empty only when all are built; `tests/test_pending.py` fails
+if a stretch row or a primitive of the table above has neither a built item nor a row. `make test`
+and CI print it last. The specification itself is locked:
 `signoff/afir.limits.toml` is an exact copy of the shared one and is never edited.
 
 ## Layout of the repository
 
     eistapcells/        magic.py (Tcl writer), tech.py (layers and rules used), kitgeom.py (the kit's
-                        generator geometry), xschem.py (schematic writer), cells/, benches/
+                        generator geometry), xschem.py (schematic writer), cells/, benches/;
+                        dac.py (the code's decode and timing), coeffs.py (the code), model.py (the
+                        numpy model), tffig.py (the transfer-function figures), pwl.py (PWL
+                        sources), toneplan.py (the tones bench's fit)
     xschem/             symbols, schematics and testbenches
     signoff/            prims.toml, afir.toml, afir.limits.toml (locked copy), pending
-    tests/              pytest
+    tests/              pytest; tests/cases/ holds test inputs that the project writes itself,
+                        tests/fixtures/ files taken from elsewhere (none yet)
     views/lef/          LEF abstracts (kept equal to the built ones by signoff's rebuilt check)
-    docs/               the review table, datasheets of the primitives
+    docs/               the review table, datasheets of the primitives, the code study
+    scripts/            layout pictures, the code study (writes docs/coeffs_figures.md)
     Makefile, mk/       make, make layout, make sizes, make netlist, make klvs, make ring-check,
                         make test
 
