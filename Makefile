@@ -20,7 +20,8 @@ RUN_LVS := $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
 # The working tree's package, also in the copies where signoff plants its faults.
 PY := PYTHONPATH=$(CURDIR) $(PYTHON)
 
-PRIMS := gmcell
+# gmcell_steer: the always-biased unit that steers its current (architecture D2's fallback).
+PRIMS := gmcell gmcell_steer
 # Other sizes of the gm unit, drawn by the same generator and signed off for DRC, LVS and
 # extraction (signoff/prims.toml), so that the generator holds beyond its default size.
 GMCELL_SIZES := gmcell_n1 gmcell_n3 gmcell_wide
@@ -73,6 +74,10 @@ CDL_RUN = mkdir -p build/netlist "$$HOME/.xschem"; rm -f $@; \
 build/netlist/%.cdl: xschem/%.sch $(NETLIST_RC)
 	@$(CDL_RUN)
 
+# Named, so that the gmcell_% rule below (the other sizes, from build/xschem) cannot take it.
+build/netlist/gmcell_steer.cdl: xschem/gmcell_steer.sch xschem/gmcell_steer.sym $(NETLIST_RC)
+	@$(CDL_RUN)
+
 build/netlist/gmcell_%.cdl: build/xschem/gmcell_%.sch $(NETLIST_RC)
 	@$(CDL_RUN)
 
@@ -96,11 +101,12 @@ png: layout
 	@for c in $(PRIMS); do klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$c.gds \
 	  -rd png=docs/$$c.png -rd width=2400; done
 
-# The figures table of docs/gmcell.md, from the last `signoff run signoff/prims.toml`.
+# The figures tables of docs/CELL.md, from the last `signoff run signoff/prims.toml`.
 datasheets:
 	@test -f build/signoff/prims/report.json || { echo "datasheets: run signoff first" >&2; exit 1; }
-	@$(PY) -m eistapcells.datasheet build/signoff/prims --config signoff/prims.toml --cell gmcell \
-	  > docs/gmcell_figures.md.tmp && mv docs/gmcell_figures.md.tmp docs/gmcell_figures.md
+	@set -e; for c in $(PRIMS); do \
+	  $(PY) -m eistapcells.datasheet build/signoff/prims --config signoff/prims.toml --cell $$c \
+	    > docs/$${c}_figures.md.tmp && mv docs/$${c}_figures.md.tmp docs/$${c}_figures.md; done
 
 # Every step runs; the first failure decides the exit status, and the pending list is printed.
 test: all

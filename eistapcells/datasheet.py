@@ -61,18 +61,25 @@ def table(config: Path, run_dir: Path, cell: str) -> str:
     if not specs:
         raise DatasheetError(f"{config} has no [[spec]] row for cell {cell}")
     by = {(r["row"], r["where"]): r for r in values}
+    # A row over mismatch samples is one figure at a corner: "tt, sigma of 40 samples".
+    for r in values:
+        corner, _, what = r["where"].partition(", ")
+        if what:
+            by.setdefault((r["row"], corner), dict(r, note=what))
     lines = ["| row | limit | unit | " + " | ".join(corners) + " |",
              "|---|---|---|" + "---|" * len(corners)]
     for s in specs:
         cells = []
         for c in corners:
             r = by.get((s["name"], c))
-            if r is None and s.get("corners") and c not in s["corners"]:
+            if r is None and ((s.get("corners") and c not in s["corners"])
+                              or (s.get("samples") and c != "tt")):
                 cells.append("")
             elif r is None:
                 raise DatasheetError(f"row {s['name']} has no value at {c} in {run_dir}")
             else:
-                cells.append(f"{r['value']:.4g}")
+                note = f" ({r['note']})" if r.get("note") else ""
+                cells.append(f"{r['value']:.4g}{note}")
         lines.append(f"| {s['name']} | {_limit(s)} | {s.get('unit', '')} | "
                      + " | ".join(cells) + " |")
     head = (f"From `signoff run {config}` (signoff {report.get('version', '?')}), verdict "

@@ -13,6 +13,8 @@ What one half of one path does in a window of N taps (tap n lasts Tw, in time or
   domain; without leak it is the sinc of the Tw window of eq. 7);
 - at the start of tap n an extra charge toggle[n] * vin (C/V) lands: the units that switch there;
 - Cpar is not reset: it carries the last window's end voltage into the next (eq. 14);
+- the output nodes of the units on in tap n add share_f[n] to the node (a steered unit's node
+  sits at the dump voltage while off, so the units joining at a tap's start share charge);
 - each of the two caps (ping-pong) starts its window with carry[c] times its last sample (what its
   reset leaves), and its readout shares charge with the output node's load Cload, which holds
   carry_out[c'] of the other cap's sample: the node is reset with that cap, so carry_out defaults
@@ -74,6 +76,8 @@ class Tables:
     carry: np.ndarray = None              # (2, 2, 2) share of a cap's sample its reset leaves
     carry_out: np.ndarray = None          # (2, 2, 2) share the output node keeps (None: carry)
     toggle_c_per_v: np.ndarray = None     # (2, 2, N) extra charge at the start of tap n, C/V
+    share_f: np.ndarray = None            # (2, 2, N) units' output capacitance on the node in tap n
+    share_on_f: np.ndarray = None         # (2, 2, N) of it, what joins at the start of tap n
     r_fixed_ohm: float = math.inf         # fixed resistance at a half's output (CMFB sense)
     prefilter_hz: float = math.inf        # input prefilter pole
     tw_s: float = dac.TW_S
@@ -86,7 +90,7 @@ class Tables:
         self.gm_s = _array("gm_s", self.gm_s, (2, 2, n), lo=0)
         self.ci_f = _array("ci_f", self.ci_f, (2, 2, 2), lo=0, lo_open=True)
         zeros = {"go_s": (2, 2, n), "cpar_f": (2, 2), "cload_f": (2, 2), "carry": (2, 2, 2),
-                 "toggle_c_per_v": (2, 2, n)}
+                 "toggle_c_per_v": (2, 2, n), "share_f": (2, 2, n), "share_on_f": (2, 2, n)}
         for name, shape in zeros.items():
             value = getattr(self, name)
             value = np.zeros(shape) if value is None else value
@@ -102,6 +106,8 @@ class Tables:
             setattr(self, name, float(v))
         self.carry_out = self.carry.copy() if self.carry_out is None else \
             _array("carry_out", self.carry_out, (2, 2, 2), lo=0, hi=1.0)
+        if np.any(self.share_on_f > self.share_f * (1 + 1e-12)):
+            raise ModelError("share_on_f: more capacitance joins a tap than is on in it")
         if not np.any(self.gm_s > 0):
             raise ModelError("gm_s: every tap is zero")
 
@@ -111,7 +117,7 @@ class Tables:
 
 
 JSON_KEYS = ("gm_s", "ci_f", "go_s", "cpar_f", "cload_f", "carry", "carry_out", "toggle_c_per_v",
-             "r_fixed_ohm", "prefilter_hz", "tw_s")
+             "share_f", "share_on_f", "r_fixed_ohm", "prefilter_hz", "tw_s")
 
 
 def load_tables(path) -> Tables:
@@ -164,6 +170,17 @@ def toggle_from_units(code, q_on_c_per_v, q_off_c_per_v) -> np.ndarray:
     return units_on * q_on_c_per_v + units_off * q_off_c_per_v
 
 
+def share_from_units(code, c_unit_f) -> tuple:
+    """(share_f, share_on_f), (2, N) a path: the output capacitance c_unit_f of each unit on in
+    tap n, and of those that join at its start (edge 0 follows the previous window's last tap):
+    what a steered unit's output node brings to the integration node (docs/unit-study.md)."""
+    code = np.asarray(dac.check_code(code))
+    code = np.broadcast_to(code, (2, dac.N_TAPS)) if code.ndim == 1 else code
+    on = dac.enables(code).astype(int)
+    joined = np.clip(on - np.roll(on, 1, axis=1), 0, None)
+    return (on @ dac.LINE_UNITS) * c_unit_f, (joined @ dac.LINE_UNITS) * c_unit_f
+
+
 # --- Responses ------------------------------------------------------------------------------------
 
 def _phi(ejwtw: np.ndarray, jwtw: np.ndarray, a: np.ndarray) -> np.ndarray:
@@ -191,27 +208,37 @@ class _Grid:
 def _half_system(t: Tables, p: int, h: int, grid: "_Grid") -> tuple:
     """The linear system of one half's two caps: (m, tap, edge) with m (F, 4, 4) and tap, edge
     (F, 4, N). For a gm table g and a charge table q, m @ [V0, V1, S0, S1] = tap @ g + edge @ q
-    gives each cap's window-end voltage V and read sample S per unit input phasor."""
+    gives each cap's window-end voltage V and read sample S per unit input phasor.
+    The node's capacitance in tap n is C_n = Ci + Cpar + share_f[n] (the output nodes of the
+    units connected then); at the start of tap n the units that join share their charge
+    (v scales by (C_n - on_n)/C_n, on_n = share_on_f[n]), units that leave take theirs along."""
     n_taps, tw = t.n_taps, t.tw_s
     leak = t.go_s[p, h] + 1.0 / t.r_fixed_ohm
     cpar, cl, r, ro = t.cpar_f[p, h], t.cload_f[p, h], t.carry[p, h], t.carry_out[p, h]
+    share, on = t.share_f[p, h], t.share_on_f[p, h]
     edge, z1 = grid.edge, grid.z1
     m = np.zeros(grid.f.shape + (4, 4), dtype=complex)
     rhs = np.zeros(grid.f.shape + (4, 2 * n_taps), dtype=complex)
     for c in (0, 1):
         o, ci = 1 - c, t.ci_f[p, h, c]
-        ct = ci + cpar
-        a = leak * tw / ct                               # Tw/tau per tap
-        after = np.cumsum(a[::-1])[::-1] - a             # over the later taps
+        cn = ci + cpar + share                           # the node's capacitance in each tap
+        a = leak * tw / cn                               # Tw/tau per tap
+        # The joining units' share at each tap's start; tap 0's is in the window's start below.
+        s_edge = np.r_[0.0, -np.log((cn[1:] - on[1:]) / cn[1:])]
+        lam = a + s_edge
+        after = np.cumsum(lam[::-1])[::-1] - lam         # over the later taps, edges included
         # Tap n: integral of e^{jwt} e^{-(t_end - t)/tau} over its Tw, then the later decay.
         tap = tw * np.exp(-a - after)[None, :] * _phi(grid.ejwtw, grid.jwtw, a) * edge
-        rhs[:, c, :n_taps] = tap / ct
-        rhs[:, c, n_taps:] = edge * np.exp(-(after + a))[None, :] / ct
-        d = float(np.exp(-a.sum()))                      # decay of the window's start voltage
+        rhs[:, c, :n_taps] = tap / cn[None, :]
+        rhs[:, c, n_taps:] = edge * np.exp(-(after + a))[None, :] / cn[None, :]
+        d = float(np.exp(-lam.sum()))                    # decay of the window's start voltage
+        # Window start: the cap (its reset's residue) meets the gm node, which holds the last
+        # window's end voltage on Cpar and on the units that stay on; then tap 0's units join.
+        held = cpar + share[0] - on[0]
         # Unknowns [V0, V1, S0, S1]: each cap's window-end voltage and its read sample.
         m[:, c, c] = 1.0
-        m[:, c, o] = -d * cpar / ct * z1
-        m[:, c, 2 + c] = -d * ci * r[c] / ct * z1 * z1
+        m[:, c, o] = -d * held / cn[0] * z1
+        m[:, c, 2 + c] = -d * ci * r[c] / cn[0] * z1 * z1
         m[:, 2 + c, 2 + c] = 1.0
         m[:, 2 + c, c] = -ci / (ci + cl)
         m[:, 2 + c, 2 + o] = -cl * ro[o] / (ci + cl) * z1

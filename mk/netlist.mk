@@ -1,7 +1,9 @@
 # Netlists of the xschem views (included by the Makefile):
 #   build/netlist/gmcell.spice     .subckt gmcell, the schematic that LVS and the benches read
+#   build/netlist/gmcell_steer.spice  .subckt gmcell_steer, the steered unit, for LVS
 #   build/netlist/tb_gmcell.spice  the testbench that eistapcells.benches.gmcell_op runs
-# xschem/xschemrc sources the kit's xschemrc from $PDK_ROOT and adds xschem/ for gmcell.sym.
+#   build/netlist/tb_gmcell_steer.spice  the same for gmcell_steer (gmcell_op --cell gmcell_steer)
+# xschem/xschemrc sources the kit's xschemrc from $PDK_ROOT and adds xschem/ for the cells' symbols.
 
 NETLIST_DIR := build/netlist
 NETLIST_XSCHEM ?= xschem
@@ -17,16 +19,29 @@ NETLIST_RUN = mkdir -p $(NETLIST_DIR) "$$HOME/.xschem" && rm -f $@ && \
 	rm -f $@; exit 1; fi
 
 .PHONY: netlist schematics
-netlist: $(NETLIST_DIR)/gmcell.spice $(NETLIST_DIR)/tb_gmcell.spice
+netlist: $(NETLIST_DIR)/gmcell.spice $(NETLIST_DIR)/gmcell_steer.spice $(NETLIST_DIR)/tb_gmcell.spice \
+	$(NETLIST_DIR)/tb_gmcell_steer.spice
 
 $(NETLIST_DIR)/gmcell.spice: xschem/gmcell.sch $(NETLIST_RC)
 	@$(call NETLIST_RUN,1)
 	@grep -q '^\.subckt gmcell in out en enb vddg vss$$' $@ || \
 		{ echo "netlist: $@ has no .subckt gmcell in out en enb vddg vss" >&2; rm -f $@; exit 1; }
 
+# Named, so that the Makefile's gmcell_% rule (the other sizes, from build/xschem) cannot take it.
+$(NETLIST_DIR)/gmcell_steer.spice: xschem/gmcell_steer.sch xschem/gmcell_steer.sym $(NETLIST_RC)
+	@$(call NETLIST_RUN,1)
+	@grep -q '^\.subckt gmcell_steer in out dump en enb vddg vss$$' $@ || \
+		{ echo "netlist: $@ has no .subckt gmcell_steer in out dump en enb vddg vss" >&2; \
+		rm -f $@; exit 1; }
+
 $(NETLIST_DIR)/tb_gmcell.spice: xschem/tb_gmcell.sch xschem/gmcell.sym xschem/gmcell.sch $(NETLIST_RC)
 	@$(call NETLIST_RUN,0)
 
-# Rewrites the committed generated schematic after a change of the default sizes.
+$(NETLIST_DIR)/tb_gmcell_steer.spice: xschem/tb_gmcell_steer.sch xschem/gmcell_steer.sym \
+		xschem/gmcell_steer.sch $(NETLIST_RC)
+	@$(call NETLIST_RUN,0)
+
+# Rewrites the committed generated schematics after a change of the default sizes.
 schematics:
 	python3 -m eistapcells.xschem gmcell xschem/gmcell.sch
+	python3 -m eistapcells.xschem gmcell_steer xschem/gmcell_steer.sch

@@ -77,3 +77,18 @@ def test_unknown_cell_fails(tmp_path):
     cfg, d = run_dir(tmp_path)
     with pytest.raises(DatasheetError, match="no \\[\\[spec\\]\\] row for cell nocell"):
         table(cfg, d, "nocell")
+
+
+def test_a_row_over_mismatch_samples_stands_at_its_corner(tmp_path):
+    cfg, d = run_dir(tmp_path, VALUES + 'mm,"tt, sigma of 40 samples",0.0258,,layout\n')
+    cfg.write_text(CONFIG + '[[spec]]\nname = "mm"\nfigure = "m.gm_rel"\nmax = 0.15\n'
+                   'samples = 40\nstatistic = "sigma"\ncell = "u"\n')
+    assert "| mm | <= 0.15 |  | 0.0258 (sigma of 40 samples) |  |" in table(cfg, d, "u")
+
+
+def test_a_sample_row_without_its_value_fails(tmp_path):
+    cfg, d = run_dir(tmp_path)
+    cfg.write_text(CONFIG + '[[spec]]\nname = "mm"\nfigure = "m.gm_rel"\nmax = 0.15\n'
+                   'samples = 40\nstatistic = "sigma"\ncell = "u"\n')
+    with pytest.raises(DatasheetError, match="row mm has no value at tt"):
+        table(cfg, d, "u")

@@ -235,3 +235,36 @@ def test_command_line_prints_the_figures_and_refuses_bad_input(tmp_path, capsys)
                      "spur_dbc"]
     assert model.main([str(tmp_path / "none.json")]) == 2
     assert "no table file" in capsys.readouterr().err
+
+
+def test_share_of_a_constant_code_is_eq14_with_the_units_output_nodes():
+    """Every tap k units of output capacitance co each, no edges: the node is Ci + k*co all the
+    window and the units carry its end voltage into the next window, as Cpar does."""
+    k, co = 100, 1e-15
+    share = np.full((2, 2, N), k * co)
+    t = ideal(np.full(N, k), share_f=share, share_on_f=np.zeros((2, 2, N)))
+    f = np.array([1.0, 0.2e6])
+    a = k * co / (CI_F + k * co)
+    z1 = np.exp(-2j * np.pi * f * dac.TI_S)
+    ratio = model.response(t)(f) / model.response(ideal(np.full(N, k)))(f)
+    assert ratio == pytest.approx((1 - a) / (1 - a * z1), rel=1e-9)
+
+
+def test_share_of_units_joining_mid_window_by_hand():
+    """Segment 1 on in taps 5..9, segments 1 and 2 in taps 10..14: at DC the 16 units joining at
+    tap 10 share the charge of the first 80 unit-taps, so V = 240 g Tw / (Ci + 32 co)."""
+    code = np.zeros(N, dtype=int)
+    code[5:10], code[10:15] = 16, 32
+    co = 2e-15
+    share, joined = model.share_from_units(code, co)
+    assert joined[0, 5] == pytest.approx(16 * co) and joined[0, 10] == pytest.approx(16 * co)
+    assert share[0, 12] == pytest.approx(32 * co) and np.count_nonzero(joined[0]) == 2
+    pp = lambda x: np.broadcast_to(x[:, None, :], (2, 2, N)).copy()
+    t = ideal(code, share_f=pp(share), share_on_f=pp(joined))
+    v = model.response(t)(np.array([1e-3]))[0]
+    assert v.real == pytest.approx(240 * UNIT_S * TW / (CI_F + 32 * co), rel=1e-9)
+
+
+def test_more_joining_than_on_fails():
+    with pytest.raises(model.ModelError, match="more capacitance joins"):
+        ideal(share_f=np.zeros((2, 2, N)), share_on_f=np.full((2, 2, N), 1e-15))

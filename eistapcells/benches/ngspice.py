@@ -75,3 +75,24 @@ def run(deck_text: str, run_dir: Path, name: str, timeout_s: float = 1800) -> st
     if bad:
         raise SimulationError(f"ngspice reported an error on {deck}: {bad[0]} (log {log})")
     return proc.stdout
+
+
+def signoff_env(seed_ok: bool, why_not: str = "") -> tuple:
+    """(header, netlist, run folder) of a signoff command bench from SIGNOFF_HEADER,
+    SIGNOFF_NETLIST and SIGNOFF_DIR; a mismatch sample (SIGNOFF_SEED) is refused unless seed_ok,
+    saying why_not."""
+    missing = [v for v in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+               if not os.environ.get(v)]
+    if missing:
+        raise SimulationError(f"not set: {', '.join(missing)} (run by signoff, or use --schematic)")
+    if os.environ.get("SIGNOFF_SEED") and not seed_ok:
+        raise SimulationError(f"a mismatch sample (SIGNOFF_SEED={os.environ['SIGNOFF_SEED']}): "
+                              f"{why_not}")
+    paths = []
+    for var, what in (("SIGNOFF_HEADER", "the header"), ("SIGNOFF_NETLIST", "the netlist")):
+        path = Path(os.environ[var])
+        if not path.is_file():
+            raise SimulationError(f"{what} ({var}) not found: {path}")
+        paths.append(path)
+    return paths[0], paths[1], Path(os.environ["SIGNOFF_DIR"])
+

@@ -1,0 +1,64 @@
+"""What the unit benches share: the cell to simulate, wrapped as the study's seven-port `unit`,
+and where its header, netlist and run folder come from (signoff, or the schematic)."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from .figures import FigureError, format_figures
+from .ngspice import CORNERS, SimulationError, corner_header, signoff_env
+
+# The cells and the ports their netlists have, in order.
+CELL_PORTS = {"gmcell": "in out en enb vddg vss",
+              "gmcell_steer": "in out dump en enb vddg vss"}
+UNIT_PORTS = "in out dump en enb vddg vss"
+
+
+def wrapper(cell: str, netlist: Path) -> str:
+    """The cell's netlist and a `.subckt unit` around one instance of it (gmcell has no dump)."""
+    if cell not in CELL_PORTS:
+        raise SimulationError(f"unknown cell {cell!r}; known: {', '.join(CELL_PORTS)}")
+    return (f".include {Path(netlist).resolve()}\n.subckt unit {UNIT_PORTS}\n"
+            f"X0 {CELL_PORTS[cell]} {cell}\n.ends\n")
+
+
+def inputs(cell: str, schematic: bool, corner: str | None, run_dir: Path | None, bench: str,
+           seed_ok: bool, why_not: str = "") -> tuple:
+    """(header text, subckt text, run folder): from signoff's environment, or with --schematic
+    from the kit's corner library and build/netlist/CELL.spice (make netlist)."""
+    if not schematic:
+        header, netlist, folder = signoff_env(seed_ok, why_not)
+        return f".include {header.resolve()}\n", wrapper(cell, netlist), folder
+    corner = corner or "tt"
+    if corner not in CORNERS:
+        raise SimulationError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+    netlist = Path(f"build/netlist/{cell}.spice")
+    if not netlist.is_file():
+        raise SimulationError(f"the schematic netlist not found: {netlist} (make netlist)")
+    folder = run_dir or Path(f"build/bench/{bench}_{cell}") / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    return corner_header(corner), wrapper(cell, netlist), folder
+
+
+def main(argv, bench: str, description: str, measure, seed_ok: bool, why_not: str = "") -> int:
+    """A unit bench's command line: --cell, and --schematic [--corner] [--dir] off signoff;
+    measure(header, subckt, folder) -> figures. Prints them, or the error and exits 1."""
+    ap = argparse.ArgumentParser(description=description)
+    ap.add_argument("--cell", required=True, choices=sorted(CELL_PORTS))
+    ap.add_argument("--schematic", action="store_true",
+                    help="the schematic netlist with the kit's corner libraries")
+    ap.add_argument("--corner", help="corner name, with --schematic (default tt)")
+    ap.add_argument("--dir", type=Path, help="run folder, with --schematic")
+    args = ap.parse_args(argv)
+    if not args.schematic and (args.corner or args.dir):
+        ap.error("--corner and --dir go with --schematic; under signoff the corner is given")
+    try:
+        header, subckt, folder = inputs(args.cell, args.schematic, args.corner, args.dir, bench,
+                                        seed_ok, why_not)
+        figures = measure(header, subckt, folder)
+    except (SimulationError, FigureError, ValueError) as err:
+        print(f"{bench}: {err}", file=sys.stderr)
+        return 1
+    sys.stdout.write(format_figures(figures))
+    return 0
+

@@ -16,7 +16,8 @@ Every primitive of the plan, and where it stands. A primitive that is not built 
 
 | primitive | what it is | state |
 |---|---|---|
-| gmcell | push-pull inverter gm unit with NMOS and PMOS enable switches in its source legs; ports in out en enb vddg vss | drawn and signed off (SIGNOFF PASS in `signoff run signoff/prims.toml`), benched at seven corners (docs/gmcell.md); three more sizes (gmcell_n1, gmcell_n3, gmcell_wide) drawn and matched on every run; its mismatch is open (own:gmcell:mismatch) |
+| gmcell | push-pull inverter gm unit with NMOS and PMOS enable switches in its source legs; ports in out en enb vddg vss | drawn and signed off (SIGNOFF PASS in `signoff run signoff/prims.toml`), benched at seven corners (docs/gmcell.md); three more sizes (gmcell_n1, gmcell_n3, gmcell_wide) drawn and matched on every run; the plan's required cell, which the unit study found too slow to switch at 16 MHz (docs/unit-study.md) |
+| gmcell_steer | the always-biased gm unit that steers its current between the integration node (out) and a dump node (architecture D2's fallback); ports in out dump en enb vddg vss; the unit the block uses (docs/unit-study.md) | drawn and signed off in `signoff run signoff/prims.toml`: op figures, toggle charge and mismatch at seven corners (docs/gmcell_steer.md) |
 | vddg_reg | the gm rail: constant-gm replica regulator on rppd with start-up, decoupling and vref | not built: own:vddg_reg:cell, own:vddg_reg:xschem, own:vddg_reg:startup |
 | gmarray | the gmDACs: folded units in rows with dummies on every side, segments placed common-centroid, one output spine a half | not built: own:gmarray:cell, own:gmarray:xschem (and the placer and its checker: own:placer:cell, own:centroid:check) |
 | enbuf | local enable buffer with a weak pull-down at its input (EN and ENB at the array) | not built: own:enbuf:cell, own:enbuf:xschem |
@@ -79,7 +80,9 @@ and CI print it last. The specification itself is locked:
 ## Layout of the repository
 
     eistapcells/        magic.py (Tcl writer), tech.py (layers and rules used), kitgeom.py (the kit's
-                        generator geometry), xschem.py (schematic writer), cells/, benches/;
+                        generator geometry), xschem.py (schematic writer), cells/ (gmcell,
+                        gmcell_steer), benches/ (signoff's command benches gmcell_op, unit_toggle,
+                        unit_mm; the unit study unit_study and the R2 run r2_study);
                         dac.py (the code's decode and timing), coeffs.py (the code), model.py (the
                         numpy model), tffig.py (the transfer-function figures), pwl.py (PWL
                         sources), toneplan.py (the tones bench's fit)
@@ -88,7 +91,8 @@ and CI print it last. The specification itself is locked:
     tests/              pytest; tests/cases/ holds test inputs that the project writes itself,
                         tests/fixtures/ files taken from elsewhere (none yet)
     views/lef/          LEF abstracts (kept equal to the built ones by signoff's rebuilt check)
-    docs/               the review table, datasheets of the primitives, the code study
+    docs/               the review table, datasheets of the primitives, the code study, the unit
+                        study (docs/unit-study.md) and the R2 run
     scripts/            layout pictures, the code study (writes docs/coeffs_figures.md)
     Makefile, mk/       make, make layout, make sizes, make netlist, make klvs, make ring-check,
                         make test

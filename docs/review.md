@@ -11,11 +11,11 @@ unless its state says so.
 | # | finding, in short | test or run that answers it | state |
 |---|---|---|---|
 | R1 | the stop band reached into the 48 MHz image, which only the sinc suppresses | model test: stop_atten_db over 2..64 MHz with and without the input prefilter; tones at 47.5, 16.1 and 32.1 MHz | partly: the model's stop over 2..64 MHz less the image bands is 43.65 dB without the prefilter and 64.12 dB with the 4.5 MHz pole for the design code (docs/coeffs.md; docs/coeffs_figures.md section 1, from scripts/coeffs_study.py seed 2026); tests/test_tffig.py holds the band's edges (2 MHz, the image bands, 47.5 MHz inside); the tones are open: step 7 |
-| R2 | a constant-gm loop referenced to rhigh spreads the gain past its window; Ci read from netlist text hides the cap corner | corner run of a replica's unit gm held to 1/R of rppd against rhigh, with the spread of Ti/(R*Ci); a tf test that Ci moves with the cap corner | partly: the gmcell bench already holds gm at 1/R of a kit rppd at all seven corners (docs/gmcell.md: gm 0.378..0.471 uS); the rhigh comparison and the Ci test are open: step 3 (unit study), step 6 (tf) |
-| R3 | a unit in weak inversion makes the gain rise under the blocker, which a signed drop figure would pass | D2 corner study (gm/I and the describing-function gain change); blocker and blocker_tr rows as magnitudes | partly: gmcell's row gm_over_i <= 35 /V holds at all seven corners (worst 33.2 /V at ss_cold, docs/gmcell.md); the gain change itself is open: step 3, step 7 |
+| R2 | a constant-gm loop referenced to rhigh spreads the gain past its window; Ci read from netlist text hides the cap corner | corner run of a replica's unit gm held to 1/R of rppd against rhigh, with the spread of Ti/(R*Ci); a tf test that Ci moves with the cap corner | partly: `python3 -m eistapcells.benches.r2_study` (docs/r2_figures.md): with Ci simulated at each corner's cap section, Ti/(R*Ci) spreads by 3.67 dB with rppd and 8.66 dB with rhigh over the seven corners, against the 8 dB window; the rail stays on rppd. The tf test that Ci moves with the cap corner is open: step 6 |
+| R3 | a unit in weak inversion makes the gain rise under the blocker, which a signed drop figure would pass | D2 corner study (gm/I and the describing-function gain change); blocker and blocker_tr rows as magnitudes | partly: the unit study (docs/unit-study.md; `python3 -m eistapcells.benches.unit_study`) measures the describing-function gain change at every corner: the chosen unit rises 0.02..0.29 dB at 58 mV (0.04..0.49 dB at 75 mV), units in weak inversion 0.85..5.9 dB; gm/I at most 33.4 /V, held by signoff rows gm_over_i and steer_gm_over_i. The blocker and blocker_tr rows of the block: step 7 |
 | R4 | the carry-over transient saw only path A's first cap pair, from an operating point | the no_reset fault naming its cap; a tf test that flags a cap with carry-over | open: step 6, step 7 |
 | R5 | cutting one enable line leaves the other leg conducting | open_enable fault cut before a local enable buffer with a weak pull-down; the model's prediction of its effect with margin | partly: the model predicts 44.23 dB of stop with segment 8 dead in one path, a margin of 0.77 dB on the 45 dB row where the plan asks for 2 dB; with 10% unit mismatch 5 of the first 40 samples pass (docs/coeffs.md, docs/coeffs_figures.md section 4). The margin is short: the fault's row stays open in signoff/pending. Buffers and the fault: step 4, step 7 |
-| R6 | the static .op per tap state cannot see the charge a long unit moves when it toggles | D2 study of toggle charge and settling; tf step (2); tones at 9.98, 16.1, 32.1 MHz | open: step 3, step 6, step 7. The model places toggle charge at the code's edges: for the design code, 5% of a unit's tap charge leaves 62.05 dB of stop and 53% leaves 43.51 dB (docs/coeffs_figures.md section 5) |
+| R6 | the static .op per tap state cannot see the charge a long unit moves when it toggles | D2 study of toggle charge and settling; tf step (2); tones at 9.98, 16.1, 32.1 MHz | partly: the unit study measures the signal charge of a one-tap enable pulse against gm*Tw at every corner: the gated unit moves 1.42..1.65 times a tap's charge more at its provisional size and still 7% at 0.15/4 um, where it fails gm/I and gm*ro, so the steered variant of D2 was drawn (gmcell_steer): its excess is under 0.001 % of a tap on the extracted cell (signoff row steer_toggle, at most 5%); the model places toggle charge and the steered unit's output-node sharing at the code's edges. tf step (2) and the tones: steps 6 and 7 |
 | R7 | forming a tone's response from one sample of each path is ill-conditioned | tones at input phases 0 and 90 degrees after a zero-input run; a test with a known synthetic response | partly: the sampling plan and its fit (eistapcells/toneplan.py): condition number 1 at every tone with two phases, singular at 2.0 and 47.5 MHz with one (docs/coeffs_figures.md section 7); tests/test_toneplan.py recovers a known synthetic response of four unequal slots at all eleven tones to 1e-9 and refuses the singular fit. The bench itself: step 7 |
 | R8 | the transient benches did not fit the CI budget | docs/budget.md before the block is simulated; CI time of each landing | open: step 6; so far CI holds gmcell alone: `.ci/run` on a clean clone of commit e843a8b took 79 s on this 8-core machine |
 
@@ -29,7 +29,7 @@ written here and the case stands in signoff/pending as an `own:` row until its c
 | 1. start-up of the gm rail | the constant-gm loop has a second stable state at VDDG = 0 (no replica current, no drop across R, vref at 0), and every bench starts from a solved operating point, so no bench would see a chip that powers up with no gm | the VDDG regulator carries a start-up circuit that releases itself; an own check ramps VDD from 0 V with every node discharged, slowly and fast, at ss_cold and ff_hot, and requires VDDG to reach its .op value | not built yet: pending own:vddg_reg:startup (step 3 and the regulator) |
 | 2. the shared readout node | outA keeps the last sample on its load between two caps' readouts, so a load CL makes each sample a mix with the one before: with Ci = 10 pF and CL = 1 pF, y[n] = 0.91 x[n] + 0.09 y[n-1], 1.6 dB down at 0.25 MHz (hand calculation: 0.909 / (1 + 0.091) at z = -1), which takes f3db below its 0.39 MHz limit | the readout switch stays closed while its cap resets, so outA is reset with it; the datasheet states the largest load capacitance, and every bench of the block drives that load; the numpy model carries the output load's memory | not built yet: pending own:afir:readout_load (steps 5 and 6). The model carries the load's memory (carry_out); tests/test_model.py reproduces the 1.6 dB at 0.25 MHz by hand, and the design code's f3db falls to 0.3440 MHz with a 1 pF load never reset (docs/coeffs_figures.md section 5) |
 | 3. switching current of the enable buffers | the supply row is the mean current with the code running, but a static .op mean leaves out the buffers' switching charge: about 2,760 toggles each 2 us at about 5 fF and 1.32 V is about 9 uA (hand calculation), enough to carry a 55 uA static figure past the 60 uA limit | tf takes idd_ua from the charge drawn from VDD over one full periodic window of a whole-block transient with both paths' codes running (or adds that measured switching charge to the static mean) | not built yet: pending own:afir:supply_switching (steps 4 and 6) |
-| 4. the blocker's real swing at the gm inputs | 300 mVpp differential is 75 mV peak a side; the prefilter passes 0.62..0.71 of it at 5.01 MHz, and 0.77 with R and C both 10% low, so 47..58 mV reaches the gm inputs, not 40 mV; the gain change grows about with the square of the swing | the D2 study averages the unit's gm over a sine of 75 mV times the prefilter's gain at 5.01 MHz at each corner (up to 58 mV) and applies the 1 dB limit there | not built yet: pending own:unit_study:blocker_swing (step 3) |
+| 4. the blocker's real swing at the gm inputs | 300 mVpp differential is 75 mV peak a side; the prefilter passes 0.62..0.71 of it at 5.01 MHz, and 0.77 with R and C both 10% low, so 47..58 mV reaches the gm inputs, not 40 mV; the gain change grows about with the square of the swing | the D2 study averages the unit's gm over a sine of 75 mV times the prefilter's gain at 5.01 MHz at each corner (up to 58 mV) and applies the 1 dB limit there | answered: the unit study averages gm over 40, 58 and 75 mV at every corner and applies the 1 dB limit at 58 mV: the chosen unit changes by 0.29 dB at worst (ss_cold) (docs/unit-study.md) |
 
 ## Third round (R9 to R13)
 
