@@ -15,6 +15,9 @@ import tomllib
 from pathlib import Path
 
 
+SOURCES = ("eistapcells", "signoff", "xschem", "views", "Makefile", "mk")
+
+
 class DatasheetError(ValueError):
     """The run's files are missing, garbled, or do not hold the rows asked for."""
 
@@ -92,8 +95,9 @@ def _commit() -> str:
     try:
         rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
+        # The run's sources only: the datasheets written before this one are not among them.
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                                *SOURCES], capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown (no git)"
     return rev + (" with uncommitted changes" if dirty else "")
