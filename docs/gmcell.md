@@ -19,8 +19,10 @@ bodies on vss (substrate taps). en is high (VDD) and enb low to switch the unit 
 | XMNS | sg13_lv_nmos | 0.15/0.13 | NMOS enable switch |
 | XMPS | sg13_lv_pmos | 0.15/0.13 | PMOS enable switch |
 
-This is the provisional unit of the gm unit cell issue; the unit study (issue 4: toggle charge,
-noise, mismatch, the blocker's describing function) resizes it. Why this size, from schematic
+This was the provisional unit of the gm unit cell issue; the unit study (docs/unit-study.md) kept
+its size, and found that gated like this it cannot switch within a tap: a one-tap enable pulse
+moves 1.42..1.65 times a tap's charge more than its static gm predicts, so the filter uses the
+steered unit with the same inverter (docs/gmcell_steer.md). Why this size, from schematic
 sweeps made while drawing it (not kept as a bench): a first candidate of NMOS 0.15/12 and PMOS
 0.3/8 held gm at 0.42 uS at VDDG 0.60 V at tt, with a total gm/I of 38 /V at tt and about 50 /V at
 the cold corners (over the 35 /V target of D3), and a gm*ro of about 20 at ff_hot, where its NMOS
@@ -95,10 +97,10 @@ degeneration.
 The kit's KLayout LVS (`make klvs`, run_lvs.py --run_mode=deep, netlist from xschem's LVS mode)
 matches the layout too.
 
-## Not measured yet
+## Mismatch, toggle charge, noise, the blocker
 
-- mismatch: sigma(gm)/gm over seeded samples (D3: at most 15%). gmcell_op refuses samples, since
-  each of its figures is a difference between two units of the testbench; listed in
-  signoff/pending as own:gmcell:mismatch;
+- mismatch: signoff row `mismatch`, sigma of gm over a bank's mean, 40 seeded samples at tt on the
+  extracted unit, each unit against itself (eistapcells/benches/unit_mm.py): 2.1% in the run of
+  docs/gmcell_figures.md, against D3's 15%;
 - toggle charge and settling, noise (gamma, flicker corner), the gain change under the blocker:
-  the unit study (issue 4).
+  the unit study, on the schematic at every corner (docs/unit-study.md and its figures).
