@@ -18,6 +18,7 @@ LAYERS = ("nwell", "psubdiff", "nsubdiff", "psubdiffcont", "nsubdiffcont",
 # each commented with the rules it serves, and the kit's DRC deck judges them all.
 RULES = {
     "NW.c_encl_pdiff": 0.31,    # 5.1: N-well overlap of P-diffusion
+    "NW.d_space_ndiff": 0.31,   # 5.1: N-well space to N+ diffusion outside it
     "NW.e_encl_ntap": 0.24,     # 5.1: N-well overlap of N-tap
     "pSD.j_nfet_ptap": 0.30,    # 5.10: pSD space to an NFET gate (pSD.i: enclosure of a PFET's)
     "M1.a_width": 0.16,         # 5.16: Metal1 width

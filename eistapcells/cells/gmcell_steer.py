@@ -26,7 +26,6 @@ PORTS = ("in", "out", "dump", "en", "enb", "vddg", "vss")
 
 # Layout lengths (um), each from the rule it serves.
 CONT_HALF = 0.15       # a diffusion contact's dog-bone: its diffusion reaches 0.15 um either side
-NW_D = 0.31            # SG13G2 Layout Rules 5.1, NW.d: N-well space to N+ diffusion (XMSD)
 PAD_DX = 0.28          # a switch's right contact to its pin's via: the via's pad abuts the contact
 
 
@@ -100,7 +99,8 @@ def _draw(p: GmSteerParams, geom: dict, cell: str, x_o: float, yn: float) -> Mag
     yp = tech.snap(yn + gmcell.row_pitch([gn, gsi], [gp, gsd]))
     # The switch column: XMSD's N+ diffusion NW.d from the n-well, which encloses XMP's P+
     # diffusion at o by NW.c; XMSI stands under it.
-    x_sw = tech.snap(x_o + max(SD_GAP, 2 * CONT_HALF + tech.RULES["NW.c_encl_pdiff"] + NW_D))
+    x_sw = tech.snap(x_o + max(SD_GAP, 2 * CONT_HALF + tech.RULES["NW.c_encl_pdiff"]
+                                        + tech.RULES["NW.d_space_ndiff"]))
 
     s.comment("NMOS row: vss | XMNk .. XMN1 (in) | o | XMSI (en) | out")
     chain, _x = gmcell.place_chain(pl, p.nser_n, x_o, yn)
