@@ -17,7 +17,7 @@ unless its state says so.
 | R5 | cutting one enable line leaves the other leg conducting | open_enable fault cut before a local enable buffer with a weak pull-down; the model's prediction of its effect with margin | partly: the model predicts 44.23 dB of stop with segment 8 dead in one path, a margin of 0.77 dB on the 45 dB row where the plan asks for 2 dB; with 10% unit mismatch 5 of the first 40 samples pass (docs/coeffs.md, docs/coeffs_figures.md section 4). The margin is short: the fault's row stays open in signoff/pending. Buffers and the fault: step 4, step 7 |
 | R6 | the static .op per tap state cannot see the charge a long unit moves when it toggles | D2 study of toggle charge and settling; tf step (2); tones at 9.98, 16.1, 32.1 MHz | partly: the unit study measures the signal charge of a one-tap enable pulse against gm*Tw at every corner: the gated unit moves 1.42..1.65 times a tap's charge more at its provisional size and still 7% at 0.15/4 um, where it fails gm/I and gm*ro, so the steered variant of D2 was drawn (gmcell_steer): its excess is under 0.001 % of a tap on the extracted cell (signoff row steer_toggle, at most 5%); the model places toggle charge and the steered unit's output-node sharing at the code's edges. tf step (2) and the tones: steps 6 and 7 |
 | R7 | forming a tone's response from one sample of each path is ill-conditioned | tones at input phases 0 and 90 degrees after a zero-input run; a test with a known synthetic response | partly: the sampling plan and its fit (eistapcells/toneplan.py): condition number 1 at every tone with two phases, singular at 2.0 and 47.5 MHz with one (docs/coeffs_figures.md section 7); tests/test_toneplan.py recovers a known synthetic response of four unequal slots at all eleven tones to 1e-9 and refuses the singular fit. The bench itself: step 7 |
-| R8 | the transient benches did not fit the CI budget | docs/budget.md before the block is simulated; CI time of each landing | open: step 6; so far CI holds gmcell alone: `.ci/run` on a clean clone of commit e843a8b took 79 s on this 8-core machine |
+| R8 | the transient benches did not fit the CI budget | docs/budget.md before the block is simulated; CI time of each landing | open: step 6; CI holds the primitives only: `.ci/run` on a clean clone of commit e843a8b took 79 s on this 8-core machine; on 400c44e (gmcell and gmcell_steer with their toggle and 2 x 40 mismatch samples; 340 tests) 2 min 54 s wall, 9.4 core-minutes of user time |
 
 ## Second review of the plan (issue 6)
 
