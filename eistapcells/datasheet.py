@@ -9,10 +9,11 @@ from the configuration, and prints Markdown that names the run it came from.
 import argparse
 import csv
 import json
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+from . import provenance
 
 
 SOURCES = ("eistapcells", "signoff", "xschem", "views", "Makefile", "mk")
@@ -93,14 +94,9 @@ def table(config: Path, run_dir: Path, cell: str) -> str:
 
 def _commit() -> str:
     try:
-        rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                             text=True, check=True).stdout.strip()
-        # The run's sources only: the datasheets written before this one are not among them.
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
-                                *SOURCES], capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
+        return provenance.commit(SOURCES)
+    except provenance.ProvenanceError:
         return "unknown (no git)"
-    return rev + (" with uncommitted changes" if dirty else "")
 
 
 def main(argv=None) -> int:

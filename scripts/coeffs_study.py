@@ -10,7 +10,6 @@ seeded with seed + sample number, so a table is the same for any number of jobs.
 
 import argparse
 import math
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -20,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from eistapcells import coeffs, dac, model, tffig, toneplan  # noqa: E402
+from eistapcells import coeffs, dac, model, provenance, tffig, toneplan  # noqa: E402
 
 UNIT_S = 0.42e-6          # gmcell's gm at tt (docs/gmcell_figures.md, the run on 6a587af)
 CI_F = 10.7e-12           # chosen here: 18 dB at tt with that unit
@@ -112,12 +111,8 @@ def noise_row(gamma):
 
 def commit() -> str:
     try:
-        out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                             capture_output=True, text=True, timeout=10)
-        dirty = subprocess.run(["git", "status", "--porcelain", "eistapcells", "scripts"],
-                               cwd=ROOT, capture_output=True, text=True, timeout=10).stdout
-        return out.stdout.strip() + (" with uncommitted changes" if dirty.strip() else "")
-    except (OSError, subprocess.SubprocessError):
+        return provenance.commit(["eistapcells", "scripts"])
+    except provenance.ProvenanceError:
         return "unknown"
 
 

@@ -12,7 +12,6 @@ current. Each figure that cannot be had stops the study with an error that names
 
 import argparse
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -21,6 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import provenance
 from . import gmcell_op
 from .figures import FigureError, parse_figures
 from .ngspice import CORNERS, SimulationError, corner_header, run
@@ -288,13 +288,9 @@ def run_corner(corner: str, tb_text: str, unit: Path, rhigh: Resistor,
 def commit_note() -> str:
     """Short commit, and whether the sources of the figures differ from it."""
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
-                              capture_output=True, text=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "eistapcells", "xschem"],
-                               cwd=ROOT, check=True, capture_output=True, text=True).stdout
-    except (OSError, subprocess.CalledProcessError) as err:
-        raise StudyError(f"git cannot name the commit: {err}") from err
-    return f"commit {head}" + (" with uncommitted changes" if dirty.strip() else "")
+        return "commit " + provenance.commit(["eistapcells", "xschem"])
+    except provenance.ProvenanceError as err:
+        raise StudyError(str(err)) from err
 
 
 def _shown(path: Path) -> str:

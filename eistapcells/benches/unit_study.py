@@ -21,7 +21,6 @@ Writes the figures, with the command and commit, to a generated Markdown file.
 import argparse
 import json
 import math
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass
@@ -31,6 +30,7 @@ import numpy as np
 
 from ..cells.gmcell import GmCellParams
 from ..cells.gmcell_steer import GmSteerParams
+from .. import provenance
 from . import unitfig as uf
 from .figures import parse_figures
 from .ngspice import CORNERS, corner_header, run
@@ -409,12 +409,8 @@ def _job(args):
 
 def commit() -> str:
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                              capture_output=True, text=True, timeout=10).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "eistapcells"], cwd=ROOT,
-                               capture_output=True, text=True, timeout=10).stdout.strip()
-        return head + (" with uncommitted changes" if dirty else "")
-    except (OSError, subprocess.SubprocessError):
+        return provenance.commit(["eistapcells"])
+    except provenance.ProvenanceError:
         return "unknown"
 
 
