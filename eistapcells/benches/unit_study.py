@@ -6,8 +6,9 @@ For each candidate unit (gated: enable switches in the inverter's source legs, t
 cell; steered: the inverter always biased, its output steered by two NMOS switches between the
 integration node `out` and a `dump` node) and each corner of the specification, on the schematic
 with the kit's corner libraries, one folder a job under build/study/unit/, one ngspice thread a run:
-  op      VDDG from an ideal constant-gm loop (gm = 1/R of the kit rppd of tb_gmcell, 2.38 MOhm at
-          res_typ), then vtrip, gm, iq, gm/I, gm*ro, off leakage (the bench of tb_gmcell);
+  op      the cell's own bench (gmcell_op on tb_gmcell or tb_gmcell_steer, make netlist): VDDG
+          from an ideal constant-gm loop (gm = 1/R of a kit rppd, 2.38 MOhm at res_typ), then
+          vtrip, gm, iq, gm/I, gm*ro, off leakage;
   noise   .noise of the output current with the output held at vtrip: gamma, flicker corner;
   dc      the static transfer I(vin), output held: the describing function's gain change under a
           sine of 40, 58 and 75 mV at the input (58 mV: 75 mV through the prefilter at 5.01 MHz
@@ -31,9 +32,10 @@ import numpy as np
 from ..cells.gmcell import GmCellParams
 from ..cells.gmcell_steer import GmSteerParams
 from .. import provenance
+from . import gmcell_op, unitbench
 from . import unitfig as uf
 from .figures import parse_figures
-from .ngspice import CORNERS, corner_header, run
+from .ngspice import CORNERS, SimulationError, corner_header, run
 
 ROOT = Path(__file__).resolve().parents[2]
 RUN_DIR = Path("build/study/unit")
@@ -46,15 +48,16 @@ T_EVAL_S = 2.5e-6            # the records are read to here: ngspice's last poin
 SWINGS_V = (0.040, 0.058, 0.075)
 MM_UNITS = 100
 MM_SEED = {c: 101 + i for i, c in enumerate(CORNERS)}   # fixed, one a corner
-RREF = "XRREF nr1 0 0 rppd w=0.5e-6 l=4688.37e-6 m=1 b=0"   # tb_gmcell's reference, 2.38 MOhm
 # The units carry nA: at ngspice's default tolerances (reltol 1e-3, abstol 1 pA, chgtol 1e-14 C)
 # a gated unit's enable step drifted by 40% over 2 us in a transient that, tightened, is flat to
 # 0.1%; chgtol 1e-19 stopped some transients at their first edge (timestep too small). The op
-# loop keeps tb_gmcell's options; the sweeps take looser ones: at abstol 1e-16 some dc sweeps of
-# 600 points ran for minutes, at 1e-15 and reltol 1e-5 in under a second.
-OPTIONS = ".options reltol=1e-6 abstol=1e-16 vntol=1e-9"
+# point is tb_gmcell's (gmcell_op); the sweeps take looser options: at abstol 1e-16 some dc
+# sweeps of 600 points ran for minutes, at 1e-15 and reltol 1e-5 in under a second.
 OPTIONS_SWEEP = ".options reltol=1e-5 abstol=1e-15 vntol=1e-8"
 OPTIONS_TRAN = ".options reltol=1e-6 abstol=1e-15 chgtol=1e-18 vntol=1e-9"
+# Where a transient stops at an edge (timestep too small), it runs once more at reltol 2e-6:
+# chgtol 1e-17 would pass too, but let the gated units' steps drift by up to 1000 ns of settling.
+OPTIONS_TRAN_RETRY = ".options reltol=2e-6 abstol=1e-15 chgtol=1e-18 vntol=1e-9"
 RUN_TIMEOUT_S = 600
 
 
@@ -71,10 +74,15 @@ class Candidate:
         """Gate area of the devices that the variant has (a footprint proxy)."""
         return sum(w * l for _m, _p, w, l in self.params.devices().values())
 
-    def subckt(self) -> str:
-        """`.subckt unit in out dump en enb vddg vss` of the generator's devices (the gated unit
-        leaves dump unused)."""
-        lines = [f"* {self.name}: {self.variant} unit", ".subckt unit in out dump en enb vddg vss"]
+    @property
+    def cell(self) -> str:
+        return "gmcell_steer" if self.variant == "steer" else "gmcell"
+
+    def netlist(self) -> str:
+        """`.subckt gmcell` or `.subckt gmcell_steer` of the generator's devices, in the port
+        order of the cell's schematic."""
+        lines = [f"* {self.name}: {self.variant} unit",
+                 f".subckt {self.cell} {unitbench.CELL_PORTS[self.cell]}"]
         for name, (model, pins, w, l) in self.params.devices().items():
             lines.append(f"{name} {pins['d']} {pins['g']} {pins['s']} {pins['b']} {model} "
                          f"w={w:g}u l={l:g}u ng=1 m=1")
@@ -105,86 +113,6 @@ def header(corner: str, seed: int | None = None) -> str:
     return text.replace(f"cornerMOSlv.lib {mos}\n", f"cornerMOSlv.lib {mos}_mismatch\n") + \
         f".option seed={seed}\n"
 
-
-def vg_bisection(analysis: str, gm_above: str) -> str:
-    """Control lines of the ideal constant-gm loop: bisect the rail VG over 0.2 V .. VDD in 40
-    steps, running `analysis` at each, until `gm_above` (true where gm exceeds 1/R) flips; it
-    ends with the analysis at the final rail. Values pass between runs as variables, since the
-    vectors of one analysis vanish with the next."""
-    return f"""op
-let vdd_v = v(vdd)
-set lo = 0.2
-set hi = "$&vdd_v"
-repeat 40
-  let vg_try = ($lo + $hi) / 2
-  set vg_s = "$&vg_try"
-  alter vg dc = $vg_s
-  {analysis}
-  if {gm_above}
-    set hi = "$vg_s"
-  else
-    set lo = "$vg_s"
-  end
-end
-let vg_try = ($lo + $hi) / 2
-set vg_s = "$&vg_try"
-alter vg dc = $vg_s
-{analysis}"""
-
-
-OP_DECK = """unit op: VDDG from the constant-gm loop, then the figures of tb_gmcell
-{header}{subckt}
-.param dv={dv}
-{options}
-VDD vdd 0 {{vdd}}
-VG vg 0 0.6
-ETH nth 0 ntrip 0 1
-VINP inp nth {{dv}}
-VINM inm nth {{-dv}}
-VR nr 0 {{2*dv}}
-VMR nr nr1 0
-{rref}
-VM1 vg g1 0
-X1 ntrip ntrip nth vdd 0 g1 0 unit
-X2 inm o2 nth vdd 0 vg 0 unit
-VO2 nth o2 0
-X3 inp o3 nth vdd 0 vg 0 unit
-VO3 nth o3 0
-X4 nth o4 nth vdd 0 vg 0 unit
-VO4 inm o4 0
-X5 nth o5 nth vdd 0 vg 0 unit
-VO5 inp o5 0
-X6 inm o6 nth 0 vdd vg 0 unit
-VO6 nth o6 0
-X7 inp o7 nth 0 vdd vg 0 unit
-VO7 nth o7 0
-X8 nth o8 nth 0 vdd vg 0 unit
-VO8 nth o8 0
-.control
-set num_threads=1
-set numdgt=15
-{bisection}
-let gm = (i(vo3) - i(vo2)) / (2 * {dv})
-if gm <= 0
-  echo Error: gm is not positive: the units do not invert at this point
-end
-if abs((i(vo3) - i(vo2)) / i(vmr) - 1) > 1e-3
-  echo Error: the constant-gm loop did not settle: VDDG at a bound of 0.2 V .. VDD
-end
-let vddg_v = v(vg)
-let vtrip_v = v(ntrip)
-let gm_us = gm * 1e6
-let iq_na = i(vm1) * 1e9
-let gm_over_i = gm / i(vm1)
-let gm_ro = gm / ((i(vo5) - i(vo4)) / (2 * {dv}))
-let i_off_na = abs(i(vo8)) * 1e9
-let gm_off_ratio = abs((i(vo7) - i(vo6)) / (2 * {dv})) / gm
-print vddg_v vtrip_v gm_us iq_na gm_over_i gm_ro i_off_na gm_off_ratio
-.endc
-.end
-"""
-OP_FIGURES = ("vddg_v", "vtrip_v", "gm_us", "iq_na", "gm_over_i", "gm_ro", "i_off_na",
-              "gm_off_ratio")
 
 NOISE_DECK = """unit noise: output current, output held at vtrip
 {header}{subckt}
@@ -264,8 +192,8 @@ wrdata {name}.txt isw istat icm
 .end
 """
 # The steered unit's switch at the output, for the hand calculation of its edge charge.
-SWITCH_PROBE = ("let sw_vgt_v = @n.x3.xmsi.nsg13_lv_nmos[vgt]\n"
-                "let sw_cgdol_f = @n.x3.xmsi.nsg13_lv_nmos[cgdol]\n"
+SWITCH_PROBE = ("let sw_vgt_v = @n.x3.x0.xmsi.nsg13_lv_nmos[vgt]\n"
+                "let sw_cgdol_f = @n.x3.x0.xmsi.nsg13_lv_nmos[cgdol]\n"
                 "print sw_vgt_v sw_cgdol_f")
 
 MM_DECK = """unit mismatch: {n} units of the corner's mismatch library at its VDDG
@@ -290,13 +218,24 @@ def _run(deck: str, folder: Path, name: str) -> str:
     return run(deck, folder, name, timeout_s=RUN_TIMEOUT_S)
 
 
-def op_point(header_text: str, subckt: str, folder: Path) -> dict:
-    """VDDG from the constant-gm loop, and the op figures of tb_gmcell (OP_FIGURES)."""
+def _run_tran(deck: str, folder: Path, name: str) -> str:
+    """A transient deck at OPTIONS_TRAN, or once more at OPTIONS_TRAN_RETRY where it stopped at
+    a timestep too small; any other failure, or a second one, is raised."""
+    try:
+        return _run(deck, folder, name)
+    except SimulationError:
+        log = folder / f"{name}.log"
+        stopped = log.is_file() and "timestep too small" in log.read_text().lower()
+        if not stopped or OPTIONS_TRAN not in deck:
+            raise
+    return _run(deck.replace(OPTIONS_TRAN, OPTIONS_TRAN_RETRY), folder, name)
+
+
+def op_point(header_path: Path, netlist_path: Path, cell: str, folder: Path) -> dict:
+    """VDDG from the constant-gm loop and the op figures, by the cell's own testbench
+    (gmcell_op: tb_gmcell or tb_gmcell_steer, make netlist) with this netlist of the cell."""
     folder.mkdir(parents=True, exist_ok=True)
-    loop = vg_bisection("op", "i(vo3) - i(vo2) > i(vmr)")
-    log = _run(OP_DECK.format(header=header_text, subckt=subckt, dv=DV_V, rref=RREF,
-                              options=OPTIONS, bisection=loop), folder, "op")
-    return parse_figures(log, OP_FIGURES)
+    return gmcell_op.measure(header_path, netlist_path, folder, cell)
 
 
 def toggle_figures(header_text: str, subckt: str, folder: Path, vddg: float, vt: float,
@@ -314,7 +253,7 @@ def toggle_figures(header_text: str, subckt: str, folder: Path, vddg: float, vt:
     fig = {}
     # One deck for the one-tap pulse (X1, X2 against X3, X4 held on), one for the enable step,
     # so that no edge of one shows in the other's record.
-    log = _run(TOGGLE_DECK.format(what="a one-tap enable pulse (X1, X2), held on (X3, X4)",
+    log = _run_tran(TOGGLE_DECK.format(what="a one-tap enable pulse (X1, X2), held on (X3, X4)",
                                   name="pulse", probe=SWITCH_PROBE if probe_switch else "",
                                   **pulse, **sig), folder, "pulse")
     td = uf.read_wrdata(folder / "pulse.txt", 3)
@@ -327,14 +266,14 @@ def toggle_figures(header_text: str, subckt: str, folder: Path, vddg: float, vt:
         fig.update(parse_figures(log, ("sw_vgt_v", "sw_cgdol_f")))
     # The same with the outputs OUT_SWING_V above vtrip (the dump stays at vtrip): the charge the
     # on edge draws grows by the unit's output capacitance that joins the node, per volt.
-    _run(TOGGLE_DECK.format(what="the pulse with the outputs above vtrip", name="pulse_hi",
+    _run_tran(TOGGLE_DECK.format(what="the pulse with the outputs above vtrip", name="pulse_hi",
                             probe="", **pulse, **dict(sig, vout=f"{vt + OUT_SWING_V:.9g}")),
          folder, "pulse_hi")
     hd = uf.read_wrdata(folder / "pulse_hi.txt", 3)
     hd = hd[hd[:, 0] <= T_EVAL_S]
     q_on_hi = uf.edge_charge(hd[:, 0], hd[:, 5], T_ON_S, 5e-9) / 2
     fig["c_share_ff"] = abs(q_on_hi - fig["q_cm_on_fc"] * 1e-15) / OUT_SWING_V * 1e15
-    _run(TOGGLE_DECK.format(what="an enable step (X1, X2), held on (X3, X4)", name="step",
+    _run_tran(TOGGLE_DECK.format(what="an enable step (X1, X2), held on (X3, X4)", name="step",
                             en=f"0 0 {a} 0 {b} {{vdd}}", enb=f"0 {{vdd}} {a} {{vdd}} {b} 0",
                             probe="", **sig), folder, "step")
     sd = uf.read_wrdata(folder / "step.txt", 3)
@@ -354,8 +293,12 @@ def toggle_figures(header_text: str, subckt: str, folder: Path, vddg: float, vt:
 def measure(cand: Candidate, corner: str, folder: Path) -> dict:
     """Every figure of one candidate at one corner."""
     temp = CORNERS[corner][1]
-    sub = cand.subckt()
-    fig = op_point(header(corner), sub, folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header_path, netlist_path = folder / "header.spice", folder / f"{cand.cell}.spice"
+    header_path.write_text(header(corner))
+    netlist_path.write_text(cand.netlist())
+    fig = op_point(header_path, netlist_path, cand.cell, folder)
+    sub = unitbench.wrapper(cand.cell, netlist_path)
     vddg, vt = fig["vddg_v"], fig["vtrip_v"]
     gm = fig["gm_us"] * 1e-6
     common = dict(header=header(corner), subckt=sub, vddg=f"{vddg:.9g}", vtrip=f"{vt:.9g}",

@@ -1,7 +1,7 @@
 """Bench unit_toggle: a gm unit's toggle charge (architecture D2; design review R6).
 
-Stimulus: the unit study's decks (eistapcells.benches.unit_study) on the cell: VDDG from the
-constant-gm loop (gm = 1/R of tb_gmcell's rppd), then a one-tap (62.5 ns) enable pulse on two
+Stimulus: VDDG and vtrip from the cell's op bench (gmcell_op: the constant-gm loop at 1/R of a kit
+rppd), then the unit study's decks (eistapcells.benches.unit_study) on the cell: a one-tap (62.5 ns) enable pulse on two
 units at vtrip +- 10 mV against two held on, and an enable step; outputs held at vtrip.
 Measurement: toggle_pct = |signal charge of the pulse, watched for 2.5 us, over gm*Tw*signal - 1|
 in %; settle_ns, the step's settling to 1% of its step; c_share_ff, the output capacitance a unit
@@ -16,13 +16,15 @@ import math
 import sys
 from pathlib import Path
 
-from . import unit_study, unitbench
+from . import gmcell_op, unit_study, unitbench
 from .unitfig import UnitFigError
 
 
-def measure(header: str, subckt: str, folder: Path) -> dict:
-    op = unit_study.op_point(header, subckt, folder)
-    tog = unit_study.toggle_figures(header, subckt, folder, op["vddg_v"], op["vtrip_v"])
+def measure(cell: str, header: Path, netlist: Path, folder: Path) -> dict:
+    op = gmcell_op.measure(header, netlist, folder, cell)
+    tog = unit_study.toggle_figures(f".include {header.resolve()}\n",
+                                    unitbench.wrapper(cell, netlist), folder, op["vddg_v"],
+                                    op["vtrip_v"])
     if not math.isfinite(tog["settle_ns"]):
         raise UnitFigError(f"the enable step is still moving after "
                            f"{tog['settle_watched_ns']:.0f} ns: no complete toggle charge")

@@ -24,11 +24,12 @@ def wrapper(cell: str, netlist: Path) -> str:
 
 def inputs(cell: str, schematic: bool, corner: str | None, run_dir: Path | None, bench: str,
            seed_ok: bool, why_not: str = "") -> tuple:
-    """(header text, subckt text, run folder): from signoff's environment, or with --schematic
-    from the kit's corner library and build/netlist/CELL.spice (make netlist)."""
+    """(header file, netlist file, run folder): from signoff's environment, or with --schematic
+    the kit's corner library and build/netlist/CELL.spice (make netlist)."""
+    if cell not in CELL_PORTS:
+        raise SimulationError(f"unknown cell {cell!r}; known: {', '.join(CELL_PORTS)}")
     if not schematic:
-        header, netlist, folder = signoff_env(seed_ok, why_not)
-        return f".include {header.resolve()}\n", wrapper(cell, netlist), folder
+        return signoff_env(seed_ok, why_not)
     corner = corner or "tt"
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
@@ -37,12 +38,15 @@ def inputs(cell: str, schematic: bool, corner: str | None, run_dir: Path | None,
         raise SimulationError(f"the schematic netlist not found: {netlist} (make netlist)")
     folder = run_dir or Path(f"build/bench/{bench}_{cell}") / corner
     folder.mkdir(parents=True, exist_ok=True)
-    return corner_header(corner), wrapper(cell, netlist), folder
+    header = folder / "header.spice"
+    header.write_text(corner_header(corner))
+    return header, netlist, folder
 
 
 def main(argv, bench: str, description: str, measure, seed_ok: bool, why_not: str = "") -> int:
     """A unit bench's command line: --cell, and --schematic [--corner] [--dir] off signoff;
-    measure(header, subckt, folder) -> figures. Prints them, or the error and exits 1."""
+    measure(cell, header file, netlist file, folder) -> figures. Prints them, or the error and
+    exits 1."""
     ap = argparse.ArgumentParser(description=description)
     ap.add_argument("--cell", required=True, choices=sorted(CELL_PORTS))
     ap.add_argument("--schematic", action="store_true",
@@ -53,9 +57,9 @@ def main(argv, bench: str, description: str, measure, seed_ok: bool, why_not: st
     if not args.schematic and (args.corner or args.dir):
         ap.error("--corner and --dir go with --schematic; under signoff the corner is given")
     try:
-        header, subckt, folder = inputs(args.cell, args.schematic, args.corner, args.dir, bench,
-                                        seed_ok, why_not)
-        figures = measure(header, subckt, folder)
+        header, netlist, folder = inputs(args.cell, args.schematic, args.corner, args.dir, bench,
+                                         seed_ok, why_not)
+        figures = measure(args.cell, header, netlist, folder)
     except (SimulationError, FigureError, ValueError) as err:
         print(f"{bench}: {err}", file=sys.stderr)
         return 1

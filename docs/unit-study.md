@@ -13,7 +13,7 @@ libraries; signoff then holds the chosen unit's rows on its extracted layout
 
 | quantity | deck (eistapcells/benches/unit_study.py) | reading (eistapcells/benches/unitfig.py) |
 |---|---|---|
-| VDDG, vtrip, iq, gm/I, gm*ro, off leakage | tb_gmcell's bench: an ideal constant-gm loop holds gm at 1/R of the kit rppd (2.38 MOhm at res_typ), then +-5 mV steps | as tb_gmcell |
+| VDDG, vtrip, iq, gm/I, gm*ro, off leakage | the cell's own op bench (gmcell_op on tb_gmcell or tb_gmcell_steer, with the candidate's netlist): an ideal constant-gm loop holds gm at 1/R of the kit rppd (2.38 MOhm at res_typ), then +-5 mV steps | as the bench |
 | white noise (gamma), flicker corner | `.noise` of the output current (held at vtrip through a 1 V/A sense), 1 Hz..1 GHz | gamma = S_floor/(4kT gm); the PSD's floor must hold within 20% for half a decade; corner where S = 2 S_floor below it |
 | mismatch sigma(gm)/gm | 100 units of the corner's mismatch library (fixed seed a corner) at the corner's VDDG, each gm from its own currents at +-5 mV | sample sigma over mean |
 | gain change under a sine of 40, 58, 75 mV | `.dc` of the static transfer, output held at vtrip | describing function: gm averaged over v0 + A sin(theta) against gm(v0) |
@@ -22,7 +22,9 @@ libraries; signoff then holds the chosen unit's rows on its extracted layout
 58 mV is the blocker's 75 mV peak a side through the prefilter at 5.01 MHz with R and C both 10%
 low (second review, case 4); the 1 dB row is applied there. The transient decks run at reltol
 1e-6, abstol 1 fA, chgtol 1e-18 C: at ngspice's default tolerances a gated unit's enable step
-drifted by 40% over 2 us, which the tight run shows flat to 0.1%. A test compares the steered
+drifted by 40% over 2 us, which the tight run shows flat to 0.1%; a transient that stops at an
+edge at those tolerances (timestep too small) runs once more at reltol 2e-6, since chgtol 1e-17
+let the gated units' steps drift again. A test compares the steered
 unit's charge at its off edge with a hand calculation of its steering switch (half of W*L*Cox*Vov
 with Vov from the switch's op, plus its gate-drain overlap charge): within a factor 0.6..1.6
 (tests/test_unit_study.py).
