@@ -19,9 +19,13 @@ MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 RUN_LVS := $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
 # The working tree's package, also in the copies where signoff plants its faults.
 PY := PYTHONPATH=$(CURDIR) $(PYTHON)
+KPY := PYTHONPATH=$(CURDIR) $(KLAYOUT_PYTHON)
 
 # gmcell_steer: the always-biased unit that steers its current (architecture D2's fallback).
-PRIMS := gmcell gmcell_steer
+# gmrail: the constant-gm replica regulator that makes VDDG from gmcell_steer units (D1).
+PRIMS := gmcell gmcell_steer gmrail
+# The primitives whose benches fill a datasheet (docs/CELL_figures.md).
+DATASHEETS := gmcell gmcell_steer gmrail
 # Other sizes of the gm unit, drawn by the same generator and signed off for DRC, LVS and
 # extraction (signoff/prims.toml), so that the generator holds beyond its default size.
 GMCELL_SIZES := gmcell_n1 gmcell_n3 gmcell_wide
@@ -44,7 +48,12 @@ LAYOUT_RUN = rm -rf build/layout/$(1); mkdir -p build/layout/$(1); \
 	  if grep -q '^eistapcells:' build/layout/$(1)/magic.log; then \
 	    grep '^eistapcells:' build/layout/$(1)/magic.log >&2; exit 1; fi; \
 	  test -s build/layout/$(1).gds || { echo "layout: Magic wrote no GDS for $(1)" >&2; exit 1; }; \
+	  $(if $($(1)_POST),$($(1)_POST) || { echo "layout: $(1)_POST failed" >&2; exit 1; };) \
 	  echo "layout: build/layout/$(1).gds"
+
+# A cell's step on the GDS after Magic: Magic writes rppd without EXTBlock (111/0), which the
+# kit's decks need to see the resistor ('signoff help drawn').
+gmrail_POST = $(KPY) -m eistapcells.cells.gmrail --extblock build/layout/gmrail.gds
 
 layout:
 	@set -e; $(foreach c,$(PRIMS),$(call LAYOUT_RUN,$(c),$(c),);)
@@ -81,6 +90,10 @@ build/netlist/gmcell_steer.cdl: xschem/gmcell_steer.sch xschem/gmcell_steer.sym 
 build/netlist/gmcell_%.cdl: build/xschem/gmcell_%.sch $(NETLIST_RC)
 	@$(CDL_RUN)
 
+build/netlist/gmrail.cdl: xschem/gmrail.sch xschem/gmrail.sym xschem/gmcell_steer.sym \
+		xschem/gmcell_steer.sch $(NETLIST_RC)
+	@$(CDL_RUN)
+
 KLVS_CELLS := $(PRIMS) $(GMCELL_SIZES)
 klvs: layout sizes
 	@$(MAKE) --no-print-directory $(KLVS_CELLS:%=build/netlist/%.cdl)
@@ -104,7 +117,7 @@ png: layout
 # The figures tables of docs/CELL.md, from the last `signoff run signoff/prims.toml`.
 datasheets:
 	@test -f build/signoff/prims/report.json || { echo "datasheets: run signoff first" >&2; exit 1; }
-	@set -e; for c in $(PRIMS); do \
+	@set -e; for c in $(DATASHEETS); do \
 	  $(PY) -m eistapcells.datasheet build/signoff/prims --config signoff/prims.toml --cell $$c \
 	    > docs/$${c}_figures.md.tmp && mv docs/$${c}_figures.md.tmp docs/$${c}_figures.md; done
 

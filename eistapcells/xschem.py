@@ -7,6 +7,9 @@ drawing needs no wires. Ports are ipin, opin or iopin symbols in the subcircuit'
 
     python -m eistapcells.xschem gmcell xschem/gmcell.sch
     python -m eistapcells.xschem gmcell_steer xschem/gmcell_steer.sch [--wn-um 0.3 ...]
+    python -m eistapcells.xschem gmrail xschem/gmrail.sch [--bar-l-um 90 ...]
+
+A symbol is looked up in the kit's library first, then in the project's xschem/ (gmcell_steer.sym).
 """
 
 import os
@@ -16,6 +19,8 @@ from pathlib import Path
 
 XSCHEM_VERSION = "v {xschem version=3.4.7 file_version=1.2}"
 KIT_SYMBOL_DIR = Path("ihp-sg13g2") / "libs.tech" / "xschem"
+# The project's own symbols, which xschem/xschemrc adds to the library path.
+LOCAL_SYMBOL_DIR = Path(__file__).resolve().parents[1] / "xschem"
 GENERATOR = "eistapcells.xschem"
 
 # Drawing grid of the placement, in xschem units.
@@ -77,7 +82,10 @@ def schematic(devices: list, ports: list, title: str, columns: int = 1,
     rows = -(-len(devices) // columns)
     for i, (name, symbol, conns, params) in enumerate(devices):
         x, y = (i // rows) * COLUMN_PITCH, (i % rows) * ROW_PITCH
-        pins = {k.lower(): xy for k, xy in symbol_pins(sdir / symbol).items()}
+        path = sdir / symbol
+        if not path.is_file() and (LOCAL_SYMBOL_DIR / symbol).is_file():
+            path = LOCAL_SYMBOL_DIR / symbol
+        pins = {k.lower(): xy for k, xy in symbol_pins(path).items()}
         unmatched = set(pins) ^ set(k.lower() for k in conns)
         if unmatched:
             raise ValueError(f"{name}: pins {sorted(unmatched)} of {symbol} are not matched")
@@ -133,12 +141,65 @@ def gmcell_steer_schematic(p) -> str:
     return schematic(gmcell_devices(p), GMCELL_STEER_PORTS, _title("gmcell_steer"))
 
 
+GMRAIL_PORTS = [("vdd", "inout"), ("vss", "inout"), ("vddg", "out"), ("vsen", "inout"),
+                ("vref", "out"), ("vdd_su", "inout")]
+GMRAIL_COLUMNS = 8
+
+
+def _si(v_um: float) -> str:
+    # The kit's passive symbols take SI metres, as their templates do (w=0.5e-6).
+    return f"{round(v_um, 4):g}e-6"
+
+
+def rppd_ohm(w_um: float, l_um: float, b: int = 0, m: int = 1) -> float:
+    """The value that the kit's rppd symbol computes for the LVS netlist (its template's
+    expr_eng, which this xschem leaves unevaluated in the CDL)."""
+    w, l = w_um * 1e-6, l_um * 1e-6
+    return (70.0e-6 / w + 260.0 * ((b + 1) * l + (1.081 * (w + 6.0e-9) + 0.18e-6) * b)
+            / (w + 6.0e-9)) / m
+
+
+def gmrail_devices(p) -> list:
+    """The devices of gmrail from p.devices() of GmRailParams, the one definition that the
+    layout and the schematic share. A gmcell_steer group of m units is m instances NAME_1 ..
+    NAME_m (only m multiplies in LVS, and a subcircuit's m is not read alike by every tool)."""
+    devices = []
+    for name, (model, pins, prm) in p.devices().items():
+        if not name.startswith("X"):
+            raise ValueError(f"{name}: a kit device or a unit is a subcircuit, its name "
+                             "starts with X")
+        if model == "gmcell_steer":
+            for k in range(1, prm["m"] + 1):
+                devices.append((f"{name}_{k}", "gmcell_steer.sym", dict(pins), {}))
+        elif model == "rppd":
+            devices.append((name[1:], "sg13g2_pr/rppd.sym", {"p": pins["p"], "m": pins["m"]},
+                            {"w": _si(prm["w_um"]), "l": _si(prm["l_um"]), "m": prm["m"],
+                             "b": prm["b"], "body": pins["b"], "model": model,
+                             "spiceprefix": "X",
+                             "value": f"{rppd_ohm(prm['w_um'], prm['l_um'], prm['b']):.6g}"}))
+        elif model == "cap_cmim":
+            devices.append((name[1:], "sg13g2_pr/cap_cmim.sym", dict(pins),
+                            {"w": _si(prm["w_um"]), "l": _si(prm["l_um"]), "m": prm["m"],
+                             "model": model, "spiceprefix": "X"}))
+        else:
+            devices.append((name[1:], f"sg13g2_pr/{model}.sym", dict(pins),
+                            {"w": _um(prm["w_um"]), "l": _um(prm["l_um"]), "ng": 1,
+                             "m": prm["m"], "model": model, "spiceprefix": "X"}))
+    return devices
+
+
+def gmrail_schematic(p) -> str:
+    """The .sch of gmrail at the sizes of p (a GmRailParams)."""
+    return schematic(gmrail_devices(p), GMRAIL_PORTS, _title("gmrail"), columns=GMRAIL_COLUMNS)
+
+
 def main(argv=None) -> int:
     import argparse
-    from .cells import gmcell, gmcell_steer
+    from .cells import gmcell, gmcell_steer, gmrail
     cells = {"gmcell": (gmcell, gmcell_schematic),
-             "gmcell_steer": (gmcell_steer, gmcell_steer_schematic)}
-    ap = argparse.ArgumentParser(description="Write the xschem schematic of a gm unit.")
+             "gmcell_steer": (gmcell_steer, gmcell_steer_schematic),
+             "gmrail": (gmrail, gmrail_schematic)}
+    ap = argparse.ArgumentParser(description="Write the xschem schematic of a primitive.")
     # A sub-command a cell, so that each takes its own size options.
     sub = ap.add_subparsers(dest="cell", required=True, metavar="{" + ",".join(cells) + "}")
     for name, (module, _) in cells.items():

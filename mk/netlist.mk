@@ -3,6 +3,7 @@
 #   build/netlist/gmcell_steer.spice  .subckt gmcell_steer, the steered unit, for LVS
 #   build/netlist/tb_gmcell.spice  the testbench that eistapcells.benches.gmcell_op runs
 #   build/netlist/tb_gmcell_steer.spice  the same for gmcell_steer (gmcell_op --cell gmcell_steer)
+#   build/netlist/gmrail.spice     .subckt gmrail, the VDDG regulator with its units, for LVS
 # xschem/xschemrc sources the kit's xschemrc from $PDK_ROOT and adds xschem/ for the cells' symbols.
 
 NETLIST_DIR := build/netlist
@@ -20,7 +21,7 @@ NETLIST_RUN = mkdir -p $(NETLIST_DIR) "$$HOME/.xschem" && rm -f $@ && \
 
 .PHONY: netlist schematics
 netlist: $(NETLIST_DIR)/gmcell.spice $(NETLIST_DIR)/gmcell_steer.spice $(NETLIST_DIR)/tb_gmcell.spice \
-	$(NETLIST_DIR)/tb_gmcell_steer.spice
+	$(NETLIST_DIR)/tb_gmcell_steer.spice $(NETLIST_DIR)/gmrail.spice
 
 $(NETLIST_DIR)/gmcell.spice: xschem/gmcell.sch $(NETLIST_RC)
 	@$(call NETLIST_RUN,1)
@@ -34,6 +35,13 @@ $(NETLIST_DIR)/gmcell_steer.spice: xschem/gmcell_steer.sch xschem/gmcell_steer.s
 		{ echo "netlist: $@ has no .subckt gmcell_steer in out dump en enb vddg vss" >&2; \
 		rm -f $@; exit 1; }
 
+$(NETLIST_DIR)/gmrail.spice: xschem/gmrail.sch xschem/gmrail.sym xschem/gmcell_steer.sym \
+		xschem/gmcell_steer.sch $(NETLIST_RC)
+	@$(call NETLIST_RUN,1)
+	@grep -q '^\.subckt gmrail vdd vss vddg vsen vref vdd_su$$' $@ || \
+		{ echo "netlist: $@ has no .subckt gmrail vdd vss vddg vsen vref vdd_su" >&2; \
+		rm -f $@; exit 1; }
+
 $(NETLIST_DIR)/tb_gmcell.spice: xschem/tb_gmcell.sch xschem/gmcell.sym xschem/gmcell.sch $(NETLIST_RC)
 	@$(call NETLIST_RUN,0)
 
@@ -45,3 +53,4 @@ $(NETLIST_DIR)/tb_gmcell_steer.spice: xschem/tb_gmcell_steer.sch xschem/gmcell_s
 schematics:
 	python3 -m eistapcells.xschem gmcell xschem/gmcell.sch
 	python3 -m eistapcells.xschem gmcell_steer xschem/gmcell_steer.sch
+	python3 -m eistapcells.xschem gmrail xschem/gmrail.sch

@@ -40,6 +40,14 @@ def kit_dir() -> Path:
     return path
 
 
+def cap_section(corner: str) -> str:
+    """The cap corner of cornerCAP.lib that goes with a corner: the specification pairs res and
+    cap (signoff/afir.limits.toml), so it follows the resistor's."""
+    if corner not in CORNERS:
+        raise SimulationError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+    return CORNERS[corner][3].replace("res_", "cap_")
+
+
 def corner_header(corner: str) -> str:
     """Model, temperature and supply lines of a corner, from the kit's corner libraries."""
     if corner not in CORNERS:
@@ -47,11 +55,19 @@ def corner_header(corner: str) -> str:
     mos, temp_c, vdd_v, res = CORNERS[corner]
     return (f"* {corner} (schematic run without signoff)\n"
             f".lib cornerMOSlv.lib {mos}\n.lib cornerRES.lib {res}\n"
+            f".lib cornerCAP.lib {cap_section(corner)}\n"
             f".temp {temp_c}\n.param vdd={vdd_v}\n")
 
 
-def run(deck_text: str, run_dir: Path, name: str, timeout_s: float = 1800) -> str:
-    """Write run_dir/name.spice, run ngspice -b on it there, return its log; raise on failure."""
+# The first plain Newton step of an .op may stop at a singular matrix, after which ngspice goes on
+# to gmin stepping; a deck that checks its own .op another way may let this one line pass.
+SINGULAR_FIRST_STEP = re.compile(r"^\s*Warning: singular matrix:\s+check nodes? \S+", re.IGNORECASE)
+
+
+def run(deck_text: str, run_dir: Path, name: str, timeout_s: float = 1800,
+        tolerate: tuple = ()) -> str:
+    """Write run_dir/name.spice, run ngspice -b on it there, return its log; raise on failure.
+    tolerate: compiled patterns of error-like lines that the deck answers for itself."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(kit_dir() / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
@@ -71,7 +87,8 @@ def run(deck_text: str, run_dir: Path, name: str, timeout_s: float = 1800) -> st
     log.write_text(proc.stdout)
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exited {proc.returncode} on {deck} (log {log})")
-    bad = [ln.strip() for ln in proc.stdout.splitlines() if _ERROR.search(ln)]
+    bad = [ln.strip() for ln in proc.stdout.splitlines()
+           if _ERROR.search(ln) and not any(p.search(ln) for p in tolerate)]
     if bad:
         raise SimulationError(f"ngspice reported an error on {deck}: {bad[0]} (log {log})")
     return proc.stdout

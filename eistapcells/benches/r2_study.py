@@ -23,16 +23,15 @@ import numpy as np
 from .. import provenance
 from . import gmcell_op
 from .figures import FigureError, parse_figures
-from .ngspice import CORNERS, SimulationError, corner_header, run
+from .ngspice import CORNERS, SimulationError, cap_section, corner_header, run
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "docs" / "r2_figures.md"
 RUN_DIR = ROOT / "build" / "study" / "r2"
 
-# Cap corner of each corner: the specification's corner table (signoff/afir.limits.toml, [[corner]];
-# no cap key means typical). eistapcells.benches.ngspice.CORNERS carries the rest.
-CAP_CORNERS = {"tt": "cap_typ", "ss_cold": "cap_wcs", "ss_hot": "cap_wcs", "ff_cold": "cap_bcs",
-               "ff_hot": "cap_bcs", "sf": "cap_typ", "fs": "cap_typ"}
+# Cap corner of each corner (the specification pairs res and cap; tests/test_r2_study.py holds it
+# to signoff/afir.limits.toml).
+CAP_CORNERS = {c: cap_section(c) for c in CORNERS}
 
 # Ci: two kit cap_cmim of 59.7 um x 59.7 um in parallel, 10.7 pF at cap_typ (docs/coeffs.md,
 # section Design point); two, since the kit's cmim pcell stops at 8 pF (sg13g2_tech.json cmim_maxC).

@@ -18,7 +18,7 @@ Every primitive of the plan, and where it stands. A primitive that is not built 
 |---|---|---|
 | gmcell | push-pull inverter gm unit with NMOS and PMOS enable switches in its source legs; ports in out en enb vddg vss | drawn and signed off (SIGNOFF PASS in `signoff run signoff/prims.toml`), benched at seven corners (docs/gmcell.md); three more sizes (gmcell_n1, gmcell_n3, gmcell_wide) drawn and matched on every run; the plan's required cell, which the unit study found too slow to switch at 16 MHz (docs/unit-study.md) |
 | gmcell_steer | the always-biased gm unit that steers its current between the integration node (out) and a dump node (architecture D2's fallback); ports in out dump en enb vddg vss; the unit the block uses (docs/unit-study.md) | drawn and signed off in `signoff run signoff/prims.toml`: op figures, toggle charge and mismatch at seven corners (docs/gmcell_steer.md) |
-| vddg_reg | the gm rail: constant-gm replica regulator on rppd with start-up, decoupling and vref | not built: own:vddg_reg:cell, own:vddg_reg:xschem, own:vddg_reg:startup |
+| gmrail | the gm rail: constant-gm replica regulator that makes VDDG (architecture D1): a two-stage replica of gmcell_steer units loaded by rppd, an error amplifier, a PMOS pass device, a start-up circuit on its own pin (vdd_su), and vref; ports vdd vss vddg vsen vref vdd_su | drawn and benched in `signoff run signoff/prims.toml` with the block's 1020 steered units as its load: gm on the real rail, ripple, loop phase margin, ringing, start-up and current at seven corners (docs/gmrail.md) |
 | gmarray | the gmDACs: folded units in rows with dummies on every side, segments placed common-centroid, one output spine a half | not built: own:gmarray:cell, own:gmarray:xschem (and the placer and its checker: own:placer:cell, own:centroid:check) |
 | enbuf | local enable buffer with a weak pull-down at its input (EN and ENB at the array) | not built: own:enbuf:cell, own:enbuf:xschem |
 | guardring | closed p+ substrate ring, and n-well ring for PMOS rows | not built: own:guardring:cell, own:guardring:xschem (and the ring check: own:ring:check) |
@@ -81,8 +81,9 @@ and CI print it last. The specification itself is locked:
 
     eistapcells/        magic.py (Tcl writer), tech.py (layers and rules used), kitgeom.py (the kit's
                         generator geometry), xschem.py (schematic writer), cells/ (gmcell,
-                        gmcell_steer), benches/ (signoff's command benches gmcell_op, unit_toggle,
-                        unit_mm; the unit study unit_study and the R2 run r2_study);
+                        gmcell_steer, gmrail), benches/ (signoff's command benches gmcell_op,
+                        unit_toggle, unit_mm, gmrail_bench; the unit study unit_study, the R2 run
+                        r2_study and the rail's ripple study gmrail_study);
                         dac.py (the code's decode and timing), coeffs.py (the code), model.py (the
                         numpy model), tffig.py (the transfer-function figures), pwl.py (PWL
                         sources), toneplan.py (the tones bench's fit)
