@@ -275,11 +275,11 @@ XP3 inp o3 nth vdd 0 vgp 0 gmcell_steer
 VO3 nth o3 0
 VRT nrt 0 {2 * DV_V:g}
 XRTB nrt 0 0 rppd w=0.5e-6 l=4688.37e-6 m=1 b=0
-* gm is the difference of two currents of a few nA; tighter than this (tb_gmcell's 1e-6, 1e-16)
-* ends, on this circuit, at points that break KCL (seen: a negative current of the rail)
-.options reltol=1e-5 abstol=1e-13 vntol=1e-8
 .control
 set num_threads=1
+* the .op at ngspice's default tolerances: tighter ones (reltol 1e-4 .. 1e-6, tb_gmcell's) end it
+* at ss_cold at points that break KCL (a negative current of the rail); gm agrees with reltol
+* 1e-5 to 1e-5 where both converge
 op
 let gm = (i(vo3) - i(vo2)) / (2 * (v(inp) - v(nth)))
 let vddg_v = v(vddg)
@@ -290,9 +290,8 @@ let irail_ua = (-i(vdd) - i(vml) - i(vmp)) * 1e6
 * a magnitude: once released the start-up's current is leakage, of either sign
 let istart_na = abs(i(vsu)) * 1e9
 print vddg_v gm_us gm_err_pct irail_ua istart_na iunit_na
-* the same .op at ngspice's default tolerances: on this circuit a point that only one set of
-* tolerances accepts has broken KCL (seen at ss_cold), so the two must agree
-option reltol=1e-3 abstol=1e-12 vntol=1e-6
+* a point that one reltol accepts and another does not is no solution: the .op again at 3e-4
+option reltol=3e-4
 op
 if abs(v(vddg) / op1.vddg_v - 1) > 1e-3
   echo Error: the .op differs between two tolerances: VDDG
@@ -300,7 +299,7 @@ end
 if abs((i(vo3) - i(vo2)) / (2 * (v(inp) - v(nth))) / op1.gm - 1) > 2e-3
   echo Error: the .op differs between two tolerances: gm
 end
-option reltol=1e-5 abstol=1e-13 vntol=1e-8
+option reltol=1e-3
 ac dec 40 10 100meg
 let tv = -v(vddg) / v(vsen)
 wrdata loop_v.txt tv
