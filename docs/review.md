@@ -26,19 +26,19 @@ written here and the case stands in signoff/pending as an `own:` row until its c
 
 | case | what can go wrong | rule for the part | state |
 |---|---|---|---|
-| 1. start-up of the gm rail | the constant-gm loop has a second stable state at VDDG = 0 (no replica current, no drop across R, vref at 0), and every bench starts from a solved operating point, so no bench would see a chip that powers up with no gm | the VDDG regulator carries a start-up circuit that releases itself; an own check ramps VDD from 0 V with every node discharged, slowly and fast, at ss_cold and ff_hot, and requires VDDG to reach its .op value | not built yet: pending own:vddg_reg:startup (step 3 and the regulator) |
+| 1. start-up of the gm rail | the constant-gm loop has a second stable state at VDDG = 0 (no replica current, no drop across R, vref at 0), and every bench starts from a solved operating point, so no bench would see a chip that powers up with no gm | the VDDG regulator carries a start-up circuit that releases itself; an own check ramps VDD from 0 V with every node discharged, slowly and fast, at ss_cold and ff_hot, and requires VDDG to reach its .op value | answered: gmrail carries a start-up circuit on its own pin (vdd_su) that kicks VDDG from vdd while VDDG is low, starts the amplifier's constant-gm bias, and releases itself; its bench ramps VDD from 0 V in 1 us and in 100 us with every node discharged (uic) at all seven corners: VDDG within 0.009% (fast) and 0.0011% (slow) of its .op value 20 us after the ramp, rows rail_startup_fast and rail_startup_slow at most 1%; the released start-up draws at most 25.7 nA (rail_istart, at most 50 nA), in `signoff run signoff/prims.toml` on commit c1d14eb (docs/gmrail_figures.md). The bench compares the start-up run's end with the .op, which on this circuit also catches an .op that lands on an unstable solution (docs/gmrail.md, section The bench) |
 | 2. the shared readout node | outA keeps the last sample on its load between two caps' readouts, so a load CL makes each sample a mix with the one before: with Ci = 10 pF and CL = 1 pF, y[n] = 0.91 x[n] + 0.09 y[n-1], 1.6 dB down at 0.25 MHz (hand calculation: 0.909 / (1 + 0.091) at z = -1), which takes f3db below its 0.39 MHz limit | the readout switch stays closed while its cap resets, so outA is reset with it; the datasheet states the largest load capacitance, and every bench of the block drives that load; the numpy model carries the output load's memory | not built yet: pending own:afir:readout_load (steps 5 and 6). The model carries the load's memory (carry_out); tests/test_model.py reproduces the 1.6 dB at 0.25 MHz by hand, and the design code's f3db falls to 0.3440 MHz with a 1 pF load never reset (docs/coeffs_figures.md section 5) |
 | 3. switching current of the enable buffers | the supply row is the mean current with the code running, but a static .op mean leaves out the buffers' switching charge: about 2,760 toggles each 2 us at about 5 fF and 1.32 V is about 9 uA (hand calculation), enough to carry a 55 uA static figure past the 60 uA limit | tf takes idd_ua from the charge drawn from VDD over one full periodic window of a whole-block transient with both paths' codes running (or adds that measured switching charge to the static mean) | not built yet: pending own:afir:supply_switching (steps 4 and 6) |
 | 4. the blocker's real swing at the gm inputs | 300 mVpp differential is 75 mV peak a side; the prefilter passes 0.62..0.71 of it at 5.01 MHz, and 0.77 with R and C both 10% low, so 47..58 mV reaches the gm inputs, not 40 mV; the gain change grows about with the square of the swing | the D2 study averages the unit's gm over a sine of 75 mV times the prefilter's gain at 5.01 MHz at each corner (up to 58 mV) and applies the 1 dB limit there | answered: the unit study averages gm over 40, 58 and 75 mV at every corner and applies the 1 dB limit at 58 mV: the chosen unit changes by 0.29 dB at worst (ss_cold) (docs/unit-study.md) |
 
 ## Third round (R9 to R13)
 
-Findings of the third round of the design review (steps 3 to 5, after the first landing). None is
-answered yet; where the model already gives a figure, it is named.
+Findings of the third round of the design review (steps 3 to 5, after the first landing). Each
+state names the run that answers it; where the model already gives a figure, it is named.
 
 | # | finding, in short | test or run that answers it | state |
 |---|---|---|---|
-| R9 | the code-dependent load ripples VDDG at 1 MHz | the regulator's bench: ripple_mv at every corner with the two paths' real code load | open: step 3 (the gm rail) |
+| R9 | the code-dependent load ripples VDDG at 1 MHz | the regulator's bench: ripple_mv at every corner with the two paths' real code load | answered: gmrail's bench (signoff row rail_ripple, at most 2 mV) runs both paths' enable lines with the design code into the block's 1020 extracted steered units on the extracted rail: 0.20..0.26 mV at the seven corners in `signoff run signoff/prims.toml` on commit c1d14eb (docs/gmrail_figures.md). The choice, by measured ripple, current and area (docs/gmrail.md, section The ripple choice; `python3 -m eistapcells.benches.gmrail_study` on 91a26a6, schematics): the steered unit is the ballast (0.044..0.052 mV, nothing added); the gated unit leaves 24.5..31.1 mV, and 1.9..2.6 mV with the plan's 180 pF of MOS decoupling, which adds 0.0147 mm^2 and 1.2..2.8 uA of gate leakage. Loop stability over the load range: rail_pm 105..117 degrees at one 0 dB crossing (Middlebrook), rail_ring at most 0.28% |
 | R10 | the first unit's footprint and long output line break the area and Cpar budgets | gmarray rows: area a unit, extracted Cout | open: step 4. The model gives f3db 0.4226 MHz at Cpar 2% of Ci and 0.3936 MHz at 7% for the design code (docs/coeffs_figures.md section 5) |
 | R11 | resetting 10 pF to vref from a self-biased inverter takes microseconds | capbank bench: residual after reset at most 1% at ss_cold and ff_hot | open: step 5. The model gives f3db 0.4192 MHz at 1% carry-over on every cap and 0.3640 MHz at 5% (docs/coeffs_figures.md section 5) |
 | R12 | msb_half_width cannot be drawn at the kit's minimum width | the fault itself, at half W/L by doubled lengths, and the model's figure for the drawn change | open: step 4, step 7. The model's figure for segment 8 at half gm in every half is 44.23 dB, a 0.77 dB margin, short of the plan's 2 dB (docs/coeffs.md) |
