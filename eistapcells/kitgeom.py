@@ -38,7 +38,8 @@ def magicrc() -> str:
     return rc
 
 
-def _words(params: dict) -> str:
+def gen_words(params: dict) -> str:
+    """A generator's parameters as the key-value words magic::gencell takes."""
     return " ".join(f"{k} {v}" for k, v in params.items())
 
 
@@ -76,35 +77,42 @@ def _component(rects, x: float, y: float) -> Rect:
                 max(r[2] for r in group), max(r[3] for r in group))
 
 
-def probe(devices: dict) -> dict:
-    """Draw each device {key: (generator, params)} once; return {key: DeviceGeom}."""
+def run_probe(tcl: list, tmp: str, timeout_s: float) -> tuple:
+    """Run a probe script (its lines print `PROBE key word ...`) in Magic headless with the kit's
+    magicrc, in the folder tmp; return ({key: [[word, ...], ...]}, Magic's stderr)."""
     if shutil.which("magic") is None:
         raise RuntimeError("magic is not on PATH")
+    script = os.path.join(tmp, "probe.tcl")
+    with open(script, "w") as f:
+        f.write("\n".join(tcl) + "\n")
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", magicrc(), script],
+                         cwd=tmp, capture_output=True, text=True, timeout=timeout_s)
+    found = {}
+    for line in run.stdout.splitlines():
+        if line.startswith("PROBE "):
+            words = line.split()
+            found.setdefault(words[1], []).append(words[2:])
+    return found, run.stderr
+
+
+def probe(devices: dict) -> dict:
+    """Draw each device {key: (generator, params)} once; return {key: DeviceGeom}."""
     with tempfile.TemporaryDirectory(prefix="eis_probe_") as tmp:
         tcl = ["units microns", "load probe_top -silent"]
         for i, (key, (gen, params)) in enumerate(devices.items()):
             inst = f"p{i}"
             tcl += [f"box {i * 100}um 0um {i * 100}um 0um",
-                    f"magic::gencell sg13g2::{gen} {inst} {_words(params)}",
+                    f"magic::gencell sg13g2::{gen} {inst} {gen_words(params)}",
                     f"select cell {inst}",
                     f"puts \"PROBE {key} cell [instance list celldef {inst}] bb [box values]\""]
             for lab in ("D", "S", "G"):
                 tcl.append(f"findlabel {inst}/{lab}; puts \"PROBE {key} lab {lab} [box values]\"")
         tcl += ["select clear", "save probe_top", "writeall force", "quit -noprompt"]
-        script = os.path.join(tmp, "probe.tcl")
-        with open(script, "w") as f:
-            f.write("\n".join(tcl) + "\n")
-        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", magicrc(), script],
-                             cwd=tmp, capture_output=True, text=True, timeout=120)
-        found = {}
-        for line in run.stdout.splitlines():
-            if line.startswith("PROBE "):
-                words = line.split()
-                found.setdefault(words[1], []).append(words[2:])
+        found, stderr = run_probe(tcl, tmp, 120)
         out = {}
         for i, key in enumerate(devices):
             if key not in found:
-                raise RuntimeError(f"Magic drew no device for {key}: {run.stderr[-400:]}")
+                raise RuntimeError(f"Magic drew no device for {key}: {stderr[-400:]}")
             cell, bb, labels = None, None, {}
             for words in found[key]:
                 if words[0] == "cell":

@@ -36,10 +36,7 @@ labelled too.
 import argparse
 import math
 import numbers
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass, fields
@@ -398,30 +395,18 @@ def probe_labels(devices: dict) -> dict:
     """Draw each device {key: (generator, params, [labels])} once in Magic; return
     {key: Probed}. kitgeom.probe reads single-finger MOS; this reads the rppd array, the cap and
     the multi-finger pass device, whose terminals carry other labels."""
-    if shutil.which("magic") is None:
-        raise RuntimeError("magic is not on PATH")
     with tempfile.TemporaryDirectory(prefix="eis_probe_") as tmp:
         tcl = ["units microns", "load probe_top -silent"]
         for i, (key, (gen, params, labels)) in enumerate(devices.items()):
             inst = f"p{i}"
-            words = " ".join(f"{k} {v}" for k, v in params.items())
             tcl += [f"box {i * 200}um 0um {i * 200}um 0um",
-                    f"magic::gencell sg13g2::{gen} {inst} {words}",
+                    f"magic::gencell sg13g2::{gen} {inst} {kitgeom.gen_words(params)}",
                     f"select cell {inst}",
                     f"puts \"PROBE {key} bb [box values]\""]
             tcl += [f"findlabel {inst}/{lab}; puts \"PROBE {key} lab {lab} [box values]\""
                     for lab in labels]
         tcl += ["select clear", "quit -noprompt"]
-        script = os.path.join(tmp, "probe.tcl")
-        with open(script, "w") as f:
-            f.write("\n".join(tcl) + "\n")
-        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", kitgeom.magicrc(),
-                              script], cwd=tmp, capture_output=True, text=True, timeout=300)
-    found = {}
-    for line in run.stdout.splitlines():
-        if line.startswith("PROBE "):
-            words = line.split()
-            found.setdefault(words[1], []).append(words[2:])
+        found, stderr = kitgeom.run_probe(tcl, tmp, 300)
     out = {}
     for key, (_, _, labels) in devices.items():
         bb, labs = None, {}
@@ -431,7 +416,7 @@ def probe_labels(devices: dict) -> dict:
             else:
                 labs[words[1]] = [float(v) for v in words[2:6]]
         if bb is None or set(labs) != set(labels):
-            raise RuntimeError(f"Magic drew no {key} with labels {labels}: {run.stderr[-400:]}")
+            raise RuntimeError(f"Magic drew no {key} with labels {labels}: {stderr[-400:]}")
         out[key] = Probed(round(bb[2] - bb[0], 4), round(bb[3] - bb[1], 4),
                           {k: (round(v[0] - bb[0], 4), round(v[1] - bb[1], 4))
                            for k, v in labs.items()})
