@@ -316,6 +316,8 @@ def test_decks_refuse_what_they_cannot_build():
         g.ripple_deck("h", "r", "u", g.design_code(), 1.2, 0.36, cell="nocell")
     with pytest.raises(g.BenchError, match="past the run"):
         g.ripple_deck("h", "r", "u", g.design_code(), 1.2, 0.36, from_s=1.0)
+    with pytest.raises(g.BenchError, match="not a rail"):
+        g.loop_deck("h", "r", "u", 298, 0.36, float("nan"))
 
 
 ECHO = """echo deck

@@ -170,7 +170,8 @@ def pcap_leak(corner: str, folder: Path) -> float:
     return figures(log, ("into_o1_na",))["into_o1_na"]
 
 
-def vref_resistance(corner: str, folder: Path, vref_v: float, i_a: float = 20e-9) -> float:
+def vref_resistance(corner: str, folder: Path, vref_v: float, vddg_v: float,
+                    i_a: float = 20e-9) -> float:
     """vref's output resistance in kOhm: its drop when i_a is drawn from it, the rail loaded as
     in the gmrail bench's loop deck at the least load."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -178,7 +179,8 @@ def vref_resistance(corner: str, folder: Path, vref_v: float, i_a: float = 20e-9
     header.write_text(corner_header(corner))
     net = ROOT / "build" / "netlist"
     least, _, _ = g.load_range(g.design_code())
-    deck = g.loop_deck(header, net / "gmrail.spice", net / "gmcell_steer.spice", least, vref_v)
+    deck = g.loop_deck(header, net / "gmrail.spice", net / "gmcell_steer.spice", least, vref_v,
+                       vddg_v)
     deck = deck[:deck.index(".control")] + "IREF vref 0 0\n" + VREF_DECK_CONTROL.format(i_a=i_a)
     return figures(run(deck, folder, "vref"), ("r_vref_kohm",))["r_vref_kohm"]
 
@@ -230,7 +232,7 @@ def study(jobs: int, run_dir: Path) -> tuple:
         leaks = dict(zip(STUDY_CORNERS, ex.map(
             lambda c: leakage(c, run_dir / c / "leak", *levels[c]), STUDY_CORNERS)))
         rvref = dict(zip(STUDY_CORNERS, ex.map(
-            lambda c: vref_resistance(c, run_dir / c / "vref", levels[c][0]), STUDY_CORNERS)))
+            lambda c: vref_resistance(c, run_dir / c / "vref", *levels[c]), STUDY_CORNERS)))
         pcap = dict(zip(STUDY_CORNERS, ex.map(lambda c: pcap_leak(c, run_dir / c / "pcap"),
                                               STUDY_CORNERS)))
     return d, devices, dict(zip(work, res)), {c: (levels[c], leaks[c], rvref[c], pcap[c])

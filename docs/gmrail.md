@@ -137,10 +137,13 @@ Two findings about the bench itself, each now written into it:
   0.8014 V; the loop gain there was -12 at 10 Hz). The decks that start from a .op now hold the
   load at the level vref reached in the start-up run; the start-up rows compare that run's end
   with the .op, so a wrong .op fails them.
-- Tolerances tighter than reltol 1e-5, abstol 1e-13 (tb_gmcell's 1e-6 and 1e-16) ended the .op,
-  on this circuit, at points that break KCL (a negative current of the rail at tt, 135 nA through
-  the released start-up at ss_cold); at 1e-5 and 1e-13 the figures agree with the default
-  tolerances to 1e-5.
+- The .op itself is fragile on this circuit. Tolerances tighter than ngspice's defaults (reltol
+  1e-4 .. 1e-6, tb_gmcell's) ended it at ss_cold at points that break KCL (the rail's own current
+  negative), and on a clean clone even the defaults failed gmin and source stepping at ss_cold,
+  whose transient fallback ended at such a point. The loop deck therefore takes the .op at the
+  defaults, starting (.nodeset) from where the start-up run ended, and fails where the rail's own
+  current comes out negative, as at every such point seen; a wrong but consistent point fails the
+  start-up rows.
 
 ## Figures at every corner
 
