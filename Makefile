@@ -3,6 +3,7 @@
 #   make layout     the generators' Tcl, then Magic headless with the kit's magicrc
 #   make netlist    xschem netlists (mk/netlist.mk)
 #   make klvs       the kit's KLayout LVS (run_lvs.py --run_mode=deep) on each primitive
+#   make centroid-check  the centroid check of every gm array, read from its drawn layout
 #   make ring-check the guard-ring check of the gm arrays
 #   make test       pytest, every signoff run, klvs; prints signoff/pending at the end
 #   make png, make datasheets   the layout pictures and figure tables of docs/
@@ -23,17 +24,27 @@ KPY := PYTHONPATH=$(CURDIR) $(KLAYOUT_PYTHON)
 
 # gmcell_steer: the always-biased unit that steers its current (architecture D2's fallback).
 # gmrail: the constant-gm replica regulator that makes VDDG from gmcell_steer units (D1).
-PRIMS := gmcell gmcell_steer gmrail
+# gmfold: gmcell_steer folded for the array (series NMOS side by side), the tile gmarray abuts.
+# enbuf: the local enable buffer with a weak pull-down at its input (design review R5).
+# gmarray: the four gmDAC halves with dummies, buffers and spines (architecture, section 4).
+PRIMS := gmcell gmcell_steer gmrail gmfold enbuf gmarray
 # The primitives whose benches fill a datasheet (docs/CELL_figures.md).
-DATASHEETS := gmcell gmcell_steer gmrail
+DATASHEETS := gmcell gmcell_steer gmrail enbuf
 # Other sizes of the gm unit, drawn by the same generator and signed off for DRC, LVS and
 # extraction (signoff/prims.toml), so that the generator holds beyond its default size.
 GMCELL_SIZES := gmcell_n1 gmcell_n3 gmcell_wide
 gmcell_n1_ARGS := --nser-n 1 --wn-um 0.3 --ln-um 20 --wp-um 0.5 --lp-um 4
 gmcell_n3_ARGS := --nser-n 3 --ln-um 10 --wp-um 1.0 --lp-um 8 --wsn-um 0.5 --wsp-um 0.5
 gmcell_wide_ARGS := --nser-n 1 --wn-um 2.0 --ln-um 3 --wp-um 3 --lp-um 3
+# A small array through the same generator (1 thermometer and 2 binary bits: 7 units a half),
+# drawn, matched and checked on every run.
+ARRAY_SIZES := gmarray_3b
+gmarray_3b_ARGS := --therm-bits 1 --bin-bits 2 --cols-per-half 2
+# The arrays' bit counts, for the centroid check.
+gmarray_BITS := --therm-bits 4 --bin-bits 4
+gmarray_3b_BITS := --therm-bits 1 --bin-bits 2
 
-.PHONY: all layout sizes views klvs ring-check test png datasheets clean
+.PHONY: all layout sizes views klvs centroid-check ring-check test png datasheets clean
 all: layout sizes netlist
 
 include mk/netlist.mk
@@ -62,7 +73,13 @@ layout:
 sizes:
 	@set -e; mkdir -p build/xschem; $(foreach c,$(GMCELL_SIZES),$(call LAYOUT_RUN,$(c),gmcell,$($(c)_ARGS)); \
 	  $(PY) -m eistapcells.xschem gmcell build/xschem/$(c).sch $($(c)_ARGS);)
-	@$(MAKE) --no-print-directory $(GMCELL_SIZES:%=build/netlist/%.spice)
+	@set -e; $(foreach c,$(ARRAY_SIZES),$(call LAYOUT_RUN,$(c),gmarray,$($(c)_ARGS)); \
+	  $(PY) -m eistapcells.xschem gmarray build/xschem/$(c).sch $($(c)_ARGS);)
+	@$(MAKE) --no-print-directory $(GMCELL_SIZES:%=build/netlist/%.spice) \
+	  $(ARRAY_SIZES:%=build/netlist/%.spice)
+
+build/netlist/gmarray_%.spice: build/xschem/gmarray_%.sch $(ARRAY_SCH) $(NETLIST_RC)
+	@$(call NETLIST_RUN,1)
 
 build/netlist/gmcell_%.spice: build/xschem/gmcell_%.sch $(NETLIST_RC)
 	@$(call NETLIST_RUN,1)
@@ -94,7 +111,14 @@ build/netlist/gmrail.cdl: xschem/gmrail.sch xschem/gmrail.sym xschem/gmcell_stee
 		xschem/gmcell_steer.sch $(NETLIST_RC)
 	@$(CDL_RUN)
 
-KLVS_CELLS := $(PRIMS) $(GMCELL_SIZES)
+# Named, so that the gmarray_% rule below (the other sizes) cannot take them.
+build/netlist/gmarray.cdl: xschem/gmarray.sch $(ARRAY_SCH) $(NETLIST_RC)
+	@$(CDL_RUN)
+
+build/netlist/gmarray_%.cdl: build/xschem/gmarray_%.sch $(ARRAY_SCH) $(NETLIST_RC)
+	@$(CDL_RUN)
+
+KLVS_CELLS := $(PRIMS) $(GMCELL_SIZES) $(ARRAY_SIZES)
 klvs: layout sizes
 	@$(MAKE) --no-print-directory $(KLVS_CELLS:%=build/netlist/%.cdl)
 	@set -e; for c in $(KLVS_CELLS); do \
@@ -105,9 +129,19 @@ klvs: layout sizes
 	  else tail -15 build/klvs/$$c/run.log >&2; echo "klvs: $$c FAIL" >&2; exit 1; fi; \
 	done
 
-# The guard-ring check needs the gm arrays, which are not drawn yet.
+# Each array's placement read back from its GDS (eistapcells/checks/centroid.py): every
+# thermometer segment's centroid at the array's centre within one pitch, and the halves'.
+CENTROID_ARRAYS := gmarray $(ARRAY_SIZES)
+centroid-check: layout sizes
+	@set -e; for c in $(CENTROID_ARRAYS); do \
+	  case $$c in gmarray) bits="$(gmarray_BITS)";; gmarray_3b) bits="$(gmarray_3b_BITS)";; \
+	    *) echo "centroid-check: no bit counts for $$c" >&2; exit 1;; esac; \
+	  $(PY) -m eistapcells.checks.centroid build/layout/$$c.gds --top $$c $$bits; done
+
+# The guard-ring check needs the guard rings, which are not drawn yet (the gm arrays' issue of
+# guard rings draws them).
 ring-check:
-	@echo "ring-check: no gm array exists yet, so no ring can be checked" >&2; exit 1
+	@echo "ring-check: no guard ring and no ring check exist yet (signoff/pending own:ring:check)" >&2; exit 1
 
 png: layout
 	@mkdir -p docs
@@ -128,6 +162,7 @@ test: all
 	signoff run signoff/prims.toml || st=1; \
 	signoff run signoff/afir.toml || st=1; \
 	$(MAKE) --no-print-directory klvs || st=1; \
+	$(MAKE) --no-print-directory centroid-check || st=1; \
 	echo "== signoff/pending (open items) =="; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$st
 

@@ -8,6 +8,9 @@ drawing needs no wires. Ports are ipin, opin or iopin symbols in the subcircuit'
     python -m eistapcells.xschem gmcell xschem/gmcell.sch
     python -m eistapcells.xschem gmcell_steer xschem/gmcell_steer.sch [--wn-um 0.3 ...]
     python -m eistapcells.xschem gmrail xschem/gmrail.sch [--bar-l-um 90 ...]
+    python -m eistapcells.xschem gmfold xschem/gmfold.sch
+    python -m eistapcells.xschem enbuf xschem/enbuf.sch
+    python -m eistapcells.xschem gmarray xschem/gmarray.sch [--therm-bits 1 --bin-bits 2 ...]
 
 A symbol is looked up in the kit's library first, then in the project's xschem/ (gmcell_steer.sym).
 """
@@ -193,12 +196,71 @@ def gmrail_schematic(p) -> str:
     return schematic(gmrail_devices(p), GMRAIL_PORTS, _title("gmrail"), columns=GMRAIL_COLUMNS)
 
 
+GMFOLD_PORTS = GMCELL_STEER_PORTS
+
+
+def gmfold_schematic(p) -> str:
+    """The .sch of gmfold, the steered unit folded for the array: gmcell_steer's devices."""
+    return schematic(gmcell_devices(p), GMFOLD_PORTS, _title("gmfold"))
+
+
+def gmarray_groups(p) -> list:
+    """The array's instances as (name, symbol, {pin: net}, count), from the same grid that the
+    layout draws (eistapcells.cells.gmarray.grid): each half's units by line, the dummies of each
+    half's columns (out and dump on the half's nets), the dummy columns' (on vss), and a buffer
+    a line and path."""
+    from .cells import gmarray
+    g = gmarray.grid(p)
+    units = p.line_units()
+    out = []
+    for h in gmarray.HALVES:
+        path = h[0]
+        for k, n in enumerate(units):
+            out.append((f"XU_{h}_{k}", "gmfold.sym",
+                        {"in": f"in_{h}", "out": f"out_{h}", "dump": f"dump_{path}",
+                         "en": f"en_{path}_{k}", "enb": f"enb_{path}_{k}", "vddg": "vddg",
+                         "vss": "vss"}, n))
+    dummy = {"in": "vss", "en": "vss", "enb": "vss", "vddg": "vddg", "vss": "vss"}
+    for h in gmarray.HALVES:
+        n = sum(1 for r in range(g.rows) for c in range(g.cols)
+                if g.half[c] == h and g.kind[r][c] == "dr")
+        out.append((f"XD_{h}", "gmfold.sym",
+                    dict(dummy, out=f"out_{h}", dump=f"dump_{h[0]}"), n))
+    n = sum(1 for r in range(g.rows) for c in range(g.cols) if not g.half[c])
+    out.append(("XD_edge", "gmfold.sym", dict(dummy, out="vss", dump="vss"), n))
+    for path in "ab":
+        for k in range(len(units)):
+            out.append((f"XB_{path}_{k}", "enbuf.sym",
+                        {"in": f"en_{path}[{k}]", "en": f"en_{path}_{k}",
+                         "enb": f"enb_{path}_{k}", "vdd": "vdd", "vss": "vss"}, 1))
+    return out
+
+
+def gmarray_schematic(p, cell: str = "gmarray") -> str:
+    """The .sch of the array at p's size: a group of n alike units is one xschem vector
+    instance NAME[n-1:0], each pin on one net."""
+    from .cells import gmarray
+    devices = []
+    for name, sym, pins, n in gmarray_groups(p):
+        devices.append((name if n == 1 else f"{name}[{n - 1}:0]", sym, pins, {}))
+    lines = p.lines()
+    ports = ([(f"in_{h}", "in") for h in gmarray.HALVES]
+             + [(f"out_{h}", "out") for h in gmarray.HALVES]
+             + [("dump_a", "inout"), ("dump_b", "inout"),
+                (f"en_a[{lines - 1}:0]", "in"), (f"en_b[{lines - 1}:0]", "in"),
+                ("vdd", "inout"), ("vddg", "inout"), ("vss", "inout")])
+    return schematic(devices, ports, _title(cell), columns=8)
+
+
 def main(argv=None) -> int:
     import argparse
-    from .cells import gmcell, gmcell_steer, gmrail
+    from .cells import enbuf, gmarray, gmcell, gmcell_steer, gmfold, gmrail
     cells = {"gmcell": (gmcell, gmcell_schematic),
              "gmcell_steer": (gmcell_steer, gmcell_steer_schematic),
-             "gmrail": (gmrail, gmrail_schematic)}
+             "gmrail": (gmrail, gmrail_schematic),
+             "gmfold": (gmcell_steer, gmfold_schematic),
+             "enbuf": (enbuf, enbuf.schematic_text),
+             "gmarray": (gmarray, gmarray_schematic)}
     ap = argparse.ArgumentParser(description="Write the xschem schematic of a primitive.")
     # A sub-command a cell, so that each takes its own size options.
     sub = ap.add_subparsers(dest="cell", required=True, metavar="{" + ",".join(cells) + "}")

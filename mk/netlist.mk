@@ -4,6 +4,9 @@
 #   build/netlist/tb_gmcell.spice  the testbench that eistapcells.benches.gmcell_op runs
 #   build/netlist/tb_gmcell_steer.spice  the same for gmcell_steer (gmcell_op --cell gmcell_steer)
 #   build/netlist/gmrail.spice     .subckt gmrail, the VDDG regulator with its units, for LVS
+#   build/netlist/gmfold.spice     .subckt gmfold, the steered unit folded for the array
+#   build/netlist/enbuf.spice      .subckt enbuf, the enable buffer
+#   build/netlist/gmarray.spice    .subckt gmarray, the four gmDAC halves with their buffers
 # xschem/xschemrc sources the kit's xschemrc from $PDK_ROOT and adds xschem/ for the cells' symbols.
 
 NETLIST_DIR := build/netlist
@@ -19,9 +22,14 @@ NETLIST_RUN = mkdir -p $(NETLIST_DIR) "$$HOME/.xschem" && rm -f $@ && \
 	if grep -q 'IS MISSING' $@; then echo "netlist: a symbol of $< is missing in $@" >&2; \
 	rm -f $@; exit 1; fi
 
+# The array's sub-schematics and symbols, on which its netlists depend.
+ARRAY_SCH := xschem/gmfold.sch xschem/gmfold.sym xschem/enbuf.sch xschem/enbuf.sym \
+	xschem/gmarray.sym
+
 .PHONY: netlist schematics
 netlist: $(NETLIST_DIR)/gmcell.spice $(NETLIST_DIR)/gmcell_steer.spice $(NETLIST_DIR)/tb_gmcell.spice \
-	$(NETLIST_DIR)/tb_gmcell_steer.spice $(NETLIST_DIR)/gmrail.spice
+	$(NETLIST_DIR)/tb_gmcell_steer.spice $(NETLIST_DIR)/gmrail.spice $(NETLIST_DIR)/gmfold.spice \
+	$(NETLIST_DIR)/enbuf.spice $(NETLIST_DIR)/gmarray.spice
 
 $(NETLIST_DIR)/gmcell.spice: xschem/gmcell.sch $(NETLIST_RC)
 	@$(call NETLIST_RUN,1)
@@ -42,6 +50,22 @@ $(NETLIST_DIR)/gmrail.spice: xschem/gmrail.sch xschem/gmrail.sym xschem/gmcell_s
 		{ echo "netlist: $@ has no .subckt gmrail vdd vss vddg vsen vref vdd_su" >&2; \
 		rm -f $@; exit 1; }
 
+$(NETLIST_DIR)/gmfold.spice: xschem/gmfold.sch xschem/gmfold.sym $(NETLIST_RC)
+	@$(call NETLIST_RUN,1)
+	@grep -q '^\.subckt gmfold in out dump en enb vddg vss$$' $@ || \
+		{ echo "netlist: $@ has no .subckt gmfold in out dump en enb vddg vss" >&2; \
+		rm -f $@; exit 1; }
+
+$(NETLIST_DIR)/enbuf.spice: xschem/enbuf.sch xschem/enbuf.sym $(NETLIST_RC)
+	@$(call NETLIST_RUN,1)
+	@grep -q '^\.subckt enbuf in en enb vdd vss$$' $@ || \
+		{ echo "netlist: $@ has no .subckt enbuf in en enb vdd vss" >&2; rm -f $@; exit 1; }
+
+$(NETLIST_DIR)/gmarray.spice: xschem/gmarray.sch $(ARRAY_SCH) $(NETLIST_RC)
+	@$(call NETLIST_RUN,1)
+	@grep -q '^\.subckt gmarray in_ap ' $@ || \
+		{ echo "netlist: $@ has no .subckt gmarray" >&2; rm -f $@; exit 1; }
+
 $(NETLIST_DIR)/tb_gmcell.spice: xschem/tb_gmcell.sch xschem/gmcell.sym xschem/gmcell.sch $(NETLIST_RC)
 	@$(call NETLIST_RUN,0)
 
@@ -54,3 +78,6 @@ schematics:
 	python3 -m eistapcells.xschem gmcell xschem/gmcell.sch
 	python3 -m eistapcells.xschem gmcell_steer xschem/gmcell_steer.sch
 	python3 -m eistapcells.xschem gmrail xschem/gmrail.sch
+	python3 -m eistapcells.xschem gmfold xschem/gmfold.sch
+	python3 -m eistapcells.xschem enbuf xschem/enbuf.sch
+	python3 -m eistapcells.xschem gmarray xschem/gmarray.sch

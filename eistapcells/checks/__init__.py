@@ -1,0 +1,1 @@
+"""Checks that read the drawn layout back: centroid (the gm arrays' common-centroid placement)."""
