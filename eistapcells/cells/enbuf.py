@@ -33,12 +33,10 @@ its FIXED_BBOX property.
 """
 
 import argparse
-import math
-import numbers
 import sys
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 
-from .. import kitgeom, tech, xschem
+from .. import tech, xschem
 from ..magic import MagicScript, Rect
 from . import gmcell
 from .gmcell import Placer
@@ -57,29 +55,7 @@ def check_params(p) -> None:
     """Refuse another kit, a finger count out of 1..NF_MAX, and any size (w* a width, l* a
     length, in um) that is no finite number, is outside the kit's range or is off the grid;
     each message names the parameter and the limit."""
-    if p.kit != tech.KIT:
-        raise ValueError(f"kit: {p.kit!r} is not supported; only {tech.KIT} is")
-    if isinstance(p.nf, bool) or not isinstance(p.nf, numbers.Integral) \
-            or not 1 <= p.nf <= NF_MAX:
-        raise ValueError(f"nf: {p.nf!r} must be a whole number from 1 to {NF_MAX}")
-    for f in fields(p):
-        if f.name in ("kit", "nf"):
-            continue
-        value = getattr(p, f.name)
-        if isinstance(value, bool) or not isinstance(value, numbers.Real):
-            raise ValueError(f"{f.name}: {value!r} is not a number")
-        if not math.isfinite(value):
-            raise ValueError(f"{f.name}: {value!r} is not a finite number")
-        device = "sg13_lv_pmos" if f.name in PMOS_FIELDS else "sg13_lv_nmos"
-        lim = tech.MOS_LIMITS[device]
-        lo, hi = (lim["w_min"], lim["w_max"]) if f.name.startswith("w") \
-            else (lim["l_min"], lim["l_max"])
-        if not lo <= value <= hi:
-            raise ValueError(f"{f.name}: {value} um is outside the kit's range "
-                             f"{lo}..{hi} um for {device}")
-        if not tech.on_grid(value):
-            raise ValueError(f"{f.name}: {value} um is off the {tech.GRID_UM} um "
-                             f"manufacturing grid")
+    gmcell.check_sizes(p, {"nf": (1, NF_MAX)}, PMOS_FIELDS)
 
 
 @dataclass(frozen=True)
@@ -451,34 +427,15 @@ def _draw(p: EnbufParams, geom: dict, cell: str) -> Layout:
 
 
 def add_arguments(ap: argparse.ArgumentParser) -> None:
-    """One option a parameter of EnbufParams (--wn-um, --nf, ...), with its defaults."""
-    for f in fields(EnbufParams):
-        kind = {"kit": str, "nf": int}.get(f.name, float)
-        ap.add_argument("--" + f.name.replace("_", "-"), dest=f.name, type=kind, default=f.default)
+    gmcell.add_arguments(ap, EnbufParams)
 
 
 def from_arguments(args) -> EnbufParams:
-    return EnbufParams(**{f.name: getattr(args, f.name) for f in fields(EnbufParams)})
+    return gmcell.from_arguments(args, EnbufParams)
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="Write the Magic Tcl of enbuf.")
-    ap.add_argument("--out", required=True, help="Tcl file to write")
-    ap.add_argument("--cell", default="enbuf", help="cell name (default enbuf)")
-    ap.add_argument("--gds", help="GDS path the script writes")
-    ap.add_argument("--lef", help="LEF path the script writes")
-    add_arguments(ap)
-    args = ap.parse_args(argv)
-    try:
-        p = from_arguments(args)
-        text = layout_script(p, kitgeom.probe(device_table(p)), cell=args.cell,
-                             gds_path=args.gds, lef_path=args.lef)
-    except ValueError as err:
-        print(f"enbuf: {err}", file=sys.stderr)
-        return 2
-    with open(args.out, "w") as f:
-        f.write(text)
-    return 0
+    return gmcell.command(argv, "enbuf", EnbufParams, device_table, layout_script)
 
 
 if __name__ == "__main__":

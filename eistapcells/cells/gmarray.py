@@ -31,10 +31,9 @@ import sys
 from dataclasses import dataclass
 
 from .. import kitgeom, placer, tech
-from ..magic import MagicScript, Rect
-from . import enbuf, gmfold
+from ..magic import Rect
+from . import enbuf, gmfold, gmrail
 from .gmcell_steer import GmSteerParams
-from .gmrail import ROUTE_LAYERS
 
 HALVES = ("ap", "an", "bp", "bn")
 BUF_CELL = "enbuf"
@@ -167,15 +166,9 @@ def sub_script(text: str, names) -> Sub:
     return Sub("\n".join(keep) + "\n", size[0], size[1], found)
 
 
-class Script(MagicScript):
-    """A MagicScript that paints Metal3..Metal5 and Via2..Via4 and places subcells."""
-
-    def paint(self, layer: str, r: Rect) -> None:
-        if layer in ROUTE_LAYERS:
-            self.lines += [self._box(r), f"paint {layer}"]
-            self.extent.append(r)
-        else:
-            super().paint(layer, r)
+class Script(gmrail.Script):
+    """gmrail's Script (Metal3..Metal5, Via2..Via4, subcells), with any orientation of a
+    subcell, bracketed labels and lines by their centres."""
 
     def subcell(self, cell: str, inst: str, x0: float, y0: float, w: float, h: float,
                 orient: str = "") -> None:

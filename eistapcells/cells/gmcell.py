@@ -28,20 +28,27 @@ def check_params(p) -> None:
     """Refuse another kit, a series count out of 1..4, and any size (every field but kit and
     nser_n: w* a width, l* a length, in um) that is no finite number, is outside the kit's range
     or is off the grid; each message names the parameter and the limit."""
+    check_sizes(p, {"nser_n": (1, 4)}, PMOS_FIELDS)
+
+
+def check_sizes(p, counts: dict, pmos_fields) -> None:
+    """check_params of a cell of kit MOS: counts {field: (lo, hi)} are whole numbers, every other
+    field but kit a size (a PMOS size where named in pmos_fields)."""
     if p.kit != tech.KIT:
         raise ValueError(f"kit: {p.kit!r} is not supported; only {tech.KIT} is")
-    if isinstance(p.nser_n, bool) or not isinstance(p.nser_n, numbers.Integral) \
-            or not 1 <= p.nser_n <= 4:
-        raise ValueError(f"nser_n: {p.nser_n!r} must be a whole number from 1 to 4")
+    for name, (lo, hi) in counts.items():
+        n = getattr(p, name)
+        if isinstance(n, bool) or not isinstance(n, numbers.Integral) or not lo <= n <= hi:
+            raise ValueError(f"{name}: {n!r} must be a whole number from {lo} to {hi}")
     for f in fields(p):
-        if f.name in ("kit", "nser_n"):
+        if f.name == "kit" or f.name in counts:
             continue
         value = getattr(p, f.name)
         if isinstance(value, bool) or not isinstance(value, numbers.Real):
             raise ValueError(f"{f.name}: {value!r} is not a number")
         if not math.isfinite(value):
             raise ValueError(f"{f.name}: {value!r} is not a finite number")
-        device = "sg13_lv_pmos" if f.name in PMOS_FIELDS else "sg13_lv_nmos"
+        device = "sg13_lv_pmos" if f.name in pmos_fields else "sg13_lv_nmos"
         lim = tech.MOS_LIMITS[device]
         lo, hi = (lim["w_min"], lim["w_max"]) if f.name.startswith("w") \
             else (lim["l_min"], lim["l_max"])
@@ -330,7 +337,7 @@ def add_arguments(ap: argparse.ArgumentParser, cls=None) -> None:
     """One option a size parameter (--wn-um, --ln-um, --nser-n, ...) of cls (default
     GmCellParams), with its defaults."""
     for f in fields(cls or GmCellParams):
-        kind = {"kit": str, "nser_n": int}.get(f.name, float)
+        kind = {"kit": str, "nser_n": int, "nf": int}.get(f.name, float)
         ap.add_argument("--" + f.name.replace("_", "-"), dest=f.name, type=kind, default=f.default)
 
 
