@@ -110,3 +110,45 @@ def test_schematic_instances_match_the_grid(size):
 def test_committed_schematic_is_the_generators():
     text = (ROOT / "xschem" / "gmarray.sch").read_text()
     assert text == xschem.gmarray_schematic(GmArrayParams())
+
+
+@pytest.fixture(scope="module")
+def small_tcl():
+    """The small array's Magic Tcl (the kit's generators probed by Magic, nothing drawn)."""
+    from eistapcells.cells import enbuf
+    from eistapcells.cells.gmcell_steer import GmSteerParams
+    p = GmArrayParams(**SMALL)
+    return p, gmarray.layout_script(p, gmarray.unit_sub(GmSteerParams()),
+                                    gmarray.buffer_sub(enbuf.EnbufParams()), cell="gmarray_3b",
+                                    gds_path="g.gds", lef_path="g.lef")
+
+
+def test_script_places_every_tile_buffer_and_port(small_tcl):
+    p, tcl = small_tcl
+    g = gmarray.grid(p)
+    tiles = re.findall(r"^getcell gmarray_3b_t(\w+)( v)?$", tcl, re.M)
+    assert len(tiles) == g.rows * g.cols
+    # Odd rows mirrored: half the tiles of an even row count, row by row.
+    assert sum(1 for _, v in tiles if v) == g.cols * (g.rows // 2)
+    assert len(re.findall(r"^getcell enbuf( h)?$", tcl, re.M)) == 2 * p.lines()
+    ports = re.findall(r"^label \{(\S+)\} c \S+\nport make (\d+)$", tcl, re.M)
+    assert [name for name, _ in ports] == gmarray.ports(p)
+    assert [int(k) for _, k in ports] == list(range(1, len(ports) + 1))
+    # The LEF is one obstruction with the pins: the array's wires are not written out.
+    assert re.search(r"^lef write g\.lef -hide$", tcl, re.M)
+
+
+def test_track_and_stub_rules_hold_on_the_unit_tile():
+    from eistapcells import kitgeom
+    from eistapcells.cells import gmfold
+    from eistapcells.cells.gmcell_steer import GmSteerParams
+    up = GmSteerParams()
+    tile = gmfold.tile(up, kitgeom.probe(gmfold.device_table(up)))
+    ys = gmarray.track_y(tile)
+    assert len(ys) == gmarray.TRACKS and all(b - a == pytest.approx(gmarray.TRACK_PITCH, abs=0.006)
+                                             for a, b in zip(ys, ys[1:]))
+    for kind in gmarray.KINDS:     # raises where a stub would come within reach of the edge
+        gmarray.tile_script(f"t{kind}", kind, "gmfold", tile)
+    short = gmfold.Tile(tile.width_um, 2.0, tile.tracks, tile.pads)
+    with pytest.raises(ValueError, match=r"too short for 5 Metal4 row tracks"):
+        gmarray.track_y(short)

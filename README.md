@@ -19,8 +19,9 @@ Every primitive of the plan, and where it stands. A primitive that is not built 
 | gmcell | push-pull inverter gm unit with NMOS and PMOS enable switches in its source legs; ports in out en enb vddg vss | drawn and signed off (SIGNOFF PASS in `signoff run signoff/prims.toml`), benched at seven corners (docs/gmcell.md); three more sizes (gmcell_n1, gmcell_n3, gmcell_wide) drawn and matched on every run; the plan's required cell, which the unit study found too slow to switch at 16 MHz (docs/unit-study.md) |
 | gmcell_steer | the always-biased gm unit that steers its current between the integration node (out) and a dump node (architecture D2's fallback); ports in out dump en enb vddg vss; the unit the block uses (docs/unit-study.md) | drawn and signed off in `signoff run signoff/prims.toml`: op figures, toggle charge and mismatch at seven corners (docs/gmcell_steer.md) |
 | gmrail | the gm rail: constant-gm replica regulator that makes VDDG (architecture D1): a two-stage replica of gmcell_steer units loaded by rppd, an error amplifier, a PMOS pass device, a start-up circuit on its own pin (vdd_su), and vref; ports vdd vss vddg vsen vref vdd_su | drawn and benched in `signoff run signoff/prims.toml` with the block's 1020 steered units as its load: gm on the real rail, ripple, loop phase margin, ringing, start-up and current at seven corners (docs/gmrail.md) |
-| gmarray | the gmDACs: folded units in rows with dummies on every side, segments placed common-centroid, one output spine a half | not built: own:gmarray:cell, own:gmarray:xschem (and the placer and its checker: own:placer:cell, own:centroid:check) |
-| enbuf | local enable buffer with a weak pull-down at its input (EN and ENB at the array) | not built: own:enbuf:cell, own:enbuf:xschem |
+| gmfold | gmcell_steer folded for the array: the same devices, the series NMOS side by side; the tile gmarray abuts (30.87 x 2.255 um) | drawn, matched and extracted in `signoff run signoff/prims.toml` (docs/gmarray.md) |
+| gmarray | the gmDACs: the four halves' 1,020 gmfold units in rows with a dummy row and column on every side, segments placed common-centroid (eistapcells/placer.py), an enbuf a line and path, one output spine a half; ports in_ap .. in_bn, out_ap .. out_bn, dump_a, dump_b, en_a[18:0], en_b[18:0], vdd, vddg, vss | drawn, matched and extracted in `signoff run signoff/prims.toml`, with a 3-bit size (gmarray_3b); `make centroid-check` reads each segment's centroid back from the GDS (eistapcells/checks/centroid.py); 94.6 um^2 a unit against D3's 90 (own:gmarray:area); its electrical figures are not measured yet (own:gmarray:bench) (docs/gmarray.md) |
+| enbuf | local enable buffer with a weak pull-down at its input (EN and ENB at the array) | drawn and benched in `signoff run signoff/prims.toml`: pull-down current, the state of a cut input, edges at seven corners (docs/enbuf.md) |
 | guardring | closed p+ substrate ring, and n-well ring for PMOS rows | not built: own:guardring:cell, own:guardring:xschem (and the ring check: own:ring:check) |
 | shieldline | digital line between grounded shields below and beside | not built: own:shieldline:cell, own:shieldline:xschem |
 | capbank | cap_cmim integration pairs (ping-pong, common-centroid) with a dummy ring | not built: own:capbank:cell, own:capbank:xschem |
@@ -62,7 +63,8 @@ On a fresh machine with the tools below, from the repository's root:
 - Python 3.11 with numpy and scipy (pytest for the tests);
 - the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT must be set);
 - Magic 8.3, xschem 3.4, ngspice 45 (with the kit's OSDI models), KLayout with its Python module
-  (`$PYTHON_EXE`, or python3) for the kit's LVS;
+  (`$PYTHON_EXE`, or python3) for the kit's LVS, and the `klayout` module in python3 itself for
+  the centroid check (`make centroid-check`) and the tests;
 - `signoff`, the project's sign-off: `make test` runs `signoff run signoff/prims.toml` and
   `signoff run signoff/afir.toml`. Only a run whose last line is SIGNOFF PASS is signed off;
   SIGNOFF OPEN means that all that failed is on the pending list.
@@ -81,9 +83,11 @@ and CI print it last. The specification itself is locked:
 
     eistapcells/        magic.py (Tcl writer), tech.py (layers and rules used), kitgeom.py (the kit's
                         generator geometry), xschem.py (schematic writer), cells/ (gmcell,
-                        gmcell_steer, gmrail), benches/ (signoff's command benches gmcell_op,
-                        unit_toggle, unit_mm, gmrail_bench; the unit study unit_study, the R2 run
-                        r2_study and the rail's ripple study gmrail_study);
+                        gmcell_steer, gmrail, gmfold, enbuf, gmarray), placer.py (the arrays'
+                        common-centroid placement), checks/ (centroid: the placement read back
+                        from a GDS), benches/ (signoff's command benches gmcell_op,
+                        unit_toggle, unit_mm, gmrail_bench, enbuf_bench; the unit study
+                        unit_study, the R2 run r2_study and the rail's ripple study gmrail_study);
                         dac.py (the code's decode and timing), coeffs.py (the code), model.py (the
                         numpy model), tffig.py (the transfer-function figures), pwl.py (PWL
                         sources), toneplan.py (the tones bench's fit)
@@ -95,7 +99,7 @@ and CI print it last. The specification itself is locked:
     docs/               the review table, datasheets of the primitives, the code study, the unit
                         study (docs/unit-study.md) and the R2 run
     scripts/            layout pictures, the code study (writes docs/coeffs_figures.md)
-    Makefile, mk/       make, make layout, make sizes, make netlist, make klvs, make ring-check,
-                        make test
+    Makefile, mk/       make, make layout, make sizes, make netlist, make klvs, make centroid-check,
+                        make ring-check, make test
 
 Built files (Tcl, .mag, GDS, netlists, logs) go to build/, which git ignores.

@@ -14,10 +14,10 @@ unless its state says so.
 | R2 | a constant-gm loop referenced to rhigh spreads the gain past its window; Ci read from netlist text hides the cap corner | corner run of a replica's unit gm held to 1/R of rppd against rhigh, with the spread of Ti/(R*Ci); a tf test that Ci moves with the cap corner | partly: `python3 -m eistapcells.benches.r2_study` (docs/r2_figures.md): with Ci simulated at each corner's cap section, Ti/(R*Ci) spreads by 3.67 dB with rppd and 8.66 dB with rhigh over the seven corners, against the 8 dB window; the rail stays on rppd. The tf test that Ci moves with the cap corner is open: step 6 |
 | R3 | a unit in weak inversion makes the gain rise under the blocker, which a signed drop figure would pass | D2 corner study (gm/I and the describing-function gain change); blocker and blocker_tr rows as magnitudes | partly: the unit study (docs/unit-study.md; `python3 -m eistapcells.benches.unit_study`) measures the describing-function gain change at every corner: the chosen unit rises 0.02..0.29 dB at 58 mV (0.04..0.49 dB at 75 mV), units in weak inversion 0.85..5.9 dB; gm/I at most 33.4 /V, held by signoff rows gm_over_i and steer_gm_over_i. The blocker and blocker_tr rows of the block: step 7 |
 | R4 | the carry-over transient saw only path A's first cap pair, from an operating point | the no_reset fault naming its cap; a tf test that flags a cap with carry-over | open: step 6, step 7 |
-| R5 | cutting one enable line leaves the other leg conducting | open_enable fault cut before a local enable buffer with a weak pull-down; the model's prediction of its effect with margin | partly: the model predicts 44.23 dB of stop with segment 8 dead in one path, a margin of 0.77 dB on the 45 dB row where the plan asks for 2 dB; with 10% unit mismatch 5 of the first 40 samples pass (docs/coeffs.md, docs/coeffs_figures.md section 4). The margin is short: the fault's row stays open in signoff/pending. Buffers and the fault: step 4, step 7 |
+| R5 | cutting one enable line leaves the other leg conducting | open_enable fault cut before a local enable buffer with a weak pull-down; the model's prediction of its effect with margin | partly: the buffer exists: enbuf (docs/enbuf.md) makes EN and ENB from each line, and its pull-down (a diode chain with a keeper) holds a cut input low: its bench gives the open state, pull-down current and edges at seven corners on the extracted cell (rows enbuf_open, enbuf_ipd, enbuf_rise, enbuf_fall in `signoff run signoff/prims.toml`; figures in docs/enbuf_figures.md). gmarray puts one buffer on each of the 38 lines, so a line cut before its buffer turns its segment off in both halves of the path (docs/gmarray.md). The model predicts 44.23 dB of stop with segment 8 dead in one path, a margin of 0.77 dB on the 45 dB row where the plan asks for 2 dB; with 10% unit mismatch 5 of the first 40 samples pass (docs/coeffs.md, docs/coeffs_figures.md section 4). The margin is short: the fault's row stays open in signoff/pending. The fault itself: step 7 |
 | R6 | the static .op per tap state cannot see the charge a long unit moves when it toggles | D2 study of toggle charge and settling; tf step (2); tones at 9.98, 16.1, 32.1 MHz | partly: the unit study measures the signal charge of a one-tap enable pulse against gm*Tw at every corner: the gated unit moves 1.42..1.65 times a tap's charge more at its provisional size and still 7% at 0.15/4 um, where it fails gm/I and gm*ro, so the steered variant of D2 was drawn (gmcell_steer): its excess is under 0.001 % of a tap on the extracted cell (signoff row steer_toggle, at most 5%); the model places toggle charge and the steered unit's output-node sharing at the code's edges. tf step (2) and the tones: steps 6 and 7 |
 | R7 | forming a tone's response from one sample of each path is ill-conditioned | tones at input phases 0 and 90 degrees after a zero-input run; a test with a known synthetic response | partly: the sampling plan and its fit (eistapcells/toneplan.py): condition number 1 at every tone with two phases, singular at 2.0 and 47.5 MHz with one (docs/coeffs_figures.md section 7); tests/test_toneplan.py recovers a known synthetic response of four unequal slots at all eleven tones to 1e-9 and refuses the singular fit. The bench itself: step 7 |
-| R8 | the transient benches did not fit the CI budget | docs/budget.md before the block is simulated; CI time of each landing | open: step 6; CI holds the primitives only: `.ci/run` on a clean clone of commit e843a8b took 79 s on this 8-core machine; on 400c44e (gmcell and gmcell_steer with their toggle and 2 x 40 mismatch samples; 340 tests) 2 min 54 s wall, 9.4 core-minutes of user time |
+| R8 | the transient benches did not fit the CI budget | docs/budget.md before the block is simulated; CI time of each landing | open: step 6; CI holds the primitives only: `.ci/run` on a clean clone of commit e843a8b took 79 s on this 8-core machine; on 400c44e (gmcell and gmcell_steer with their toggle and 2 x 40 mismatch samples; 340 tests) 2 min 54 s wall, 9.4 core-minutes of user time; on b5a399e (with gmrail and its bench) 12 min 5 s; on 652f20b (with gmfold, enbuf and the gm arrays at 8 and 3 bits; 617 tests) 15 min 38 s wall, 71.8 core-minutes of user time; signoff's extraction check took 656 s of the primitives' run, about all of it the 8-bit array's (692 s for that cell alone in a scratch run of the same tree) |
 
 ## Second review of the plan (issue 6)
 
@@ -39,7 +39,7 @@ state names the run that answers it; where the model already gives a figure, it 
 | # | finding, in short | test or run that answers it | state |
 |---|---|---|---|
 | R9 | the code-dependent load ripples VDDG at 1 MHz | the regulator's bench: ripple_mv at every corner with the two paths' real code load | answered: gmrail's bench (signoff row rail_ripple, at most 2 mV) runs both paths' enable lines with the design code into the block's 1020 extracted steered units on the extracted rail: 0.20..0.26 mV at the seven corners in `signoff run signoff/prims.toml` on commit c1d14eb (docs/gmrail_figures.md). The choice, by measured ripple, current and area (docs/gmrail.md, section The ripple choice; `python3 -m eistapcells.benches.gmrail_study` on 91a26a6, schematics): the steered unit is the ballast (0.044..0.052 mV, nothing added); the gated unit leaves 24.5..31.1 mV, and 1.9..2.6 mV with the plan's 180 pF of MOS decoupling, which adds 0.0147 mm^2 and 1.2..2.8 uA of gate leakage. Loop stability over the load range: rail_pm 105..117 degrees at one 0 dB crossing (Middlebrook), rail_ring at most 0.28% |
-| R10 | the first unit's footprint and long output line break the area and Cpar budgets | gmarray rows: area a unit, extracted Cout | open: step 4. The model gives f3db 0.4226 MHz at Cpar 2% of Ci and 0.3936 MHz at 7% for the design code (docs/coeffs_figures.md section 5) |
+| R10 | the first unit's footprint and long output line break the area and Cpar budgets | gmarray rows: area a unit, extracted Cout | partly: gmfold folds the unit (the series NMOS side by side, ties and wells shared with its neighbours) into a 30.87 x 2.255 um tile (69.6 um^2 against 204), and gmarray tiles 1,206 of them with the dummy ring, the buffers and one output spine a half on one edge: 94.6 um^2 a unit, over D3's 90 (docs/gmarray.md, Area; signoff/pending own:gmarray:area). `make centroid-check` reads every segment at the array's centre from the GDS. The extracted output capacitance is the next issue's (own:gmarray:bench). The model gives f3db 0.4226 MHz at Cpar 2% of Ci and 0.3936 MHz at 7% for the design code (docs/coeffs_figures.md section 5) |
 | R11 | resetting 10 pF to vref from a self-biased inverter takes microseconds | capbank bench: residual after reset at most 1% at ss_cold and ff_hot | open: step 5. The model gives f3db 0.4192 MHz at 1% carry-over on every cap and 0.3640 MHz at 5% (docs/coeffs_figures.md section 5) |
 | R12 | msb_half_width cannot be drawn at the kit's minimum width | the fault itself, at half W/L by doubled lengths, and the model's figure for the drawn change | open: step 4, step 7. The model's figure for segment 8 at half gm in every half is 44.23 dB, a 0.77 dB margin, short of the plan's 2 dB (docs/coeffs.md) |
 | R13 | the benches exceed the compute budget | docs/budget.md; CI time of each landing | open: step 4 (issue 11) |
