@@ -32,7 +32,7 @@ from dataclasses import dataclass
 
 from .. import kitgeom, placer, tech
 from ..magic import Rect
-from . import enbuf, gmfold, gmrail
+from . import enbuf, gmcell, gmfold, gmrail
 from .gmcell_steer import GmSteerParams
 
 HALVES = ("ap", "an", "bp", "bn")
@@ -660,23 +660,11 @@ def from_arguments(args) -> GmArrayParams:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="Write the Magic Tcl of gmarray.")
-    ap.add_argument("--out", required=True, help="Tcl file to write")
-    ap.add_argument("--cell", default="gmarray", help="cell name (default gmarray)")
-    ap.add_argument("--gds", help="GDS path the script writes")
-    ap.add_argument("--lef", help="LEF path the script writes")
-    add_arguments(ap)
-    args = ap.parse_args(argv)
-    try:
-        p = from_arguments(args)
-        text = layout_script(p, unit_sub(GmSteerParams()), buffer_sub(enbuf.EnbufParams()),
-                             cell=args.cell, gds_path=args.gds, lef_path=args.lef)
-    except ValueError as err:
-        print(f"gmarray: {err}", file=sys.stderr)
-        return 2
-    with open(args.out, "w") as f:
-        f.write(text)
-    return 0
+    return gmcell.tcl_command(
+        argv, "gmarray", add_arguments,
+        lambda args: layout_script(from_arguments(args), unit_sub(GmSteerParams()),
+                                   buffer_sub(enbuf.EnbufParams()), cell=args.cell,
+                                   gds_path=args.gds, lef_path=args.lef))
 
 
 if __name__ == "__main__":

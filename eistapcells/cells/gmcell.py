@@ -349,17 +349,25 @@ def from_arguments(args, cls=None):
 def command(argv, name: str, cls, table, script) -> int:
     """The command line of a gm unit generator: cls its parameters, table(p) its generator calls,
     script(p, geom, cell, gds_path, lef_path) its Magic Tcl; exit status 2 on a refusal."""
+    def build(args):
+        p = from_arguments(args, cls)
+        return script(p, kitgeom.probe(table(p)), cell=args.cell, gds_path=args.gds,
+                      lef_path=args.lef)
+    return tcl_command(argv, name, lambda ap: add_arguments(ap, cls), build)
+
+
+def tcl_command(argv, name: str, add_args, build) -> int:
+    """The command line of a generator: --out, --cell, --gds, --lef and add_args(ap)'s options;
+    build(args) returns the Tcl, or raises ValueError for a refusal (exit status 2)."""
     ap = argparse.ArgumentParser(description=f"Write the Magic Tcl of {name}.")
     ap.add_argument("--out", required=True, help="Tcl file to write")
     ap.add_argument("--cell", default=name, help=f"cell name (default {name})")
     ap.add_argument("--gds", help="GDS path the script writes")
     ap.add_argument("--lef", help="LEF path the script writes")
-    add_arguments(ap, cls)
+    add_args(ap)
     args = ap.parse_args(argv)
     try:
-        p = from_arguments(args, cls)
-        geom = kitgeom.probe(table(p))
-        text = script(p, geom, cell=args.cell, gds_path=args.gds, lef_path=args.lef)
+        text = build(args)
     except ValueError as err:
         print(f"{name}: {err}", file=sys.stderr)
         return 2
