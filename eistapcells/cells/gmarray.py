@@ -15,7 +15,8 @@ and one output spine a half (architecture, sections 1 and 4; D3; design review R
 A unit's en and enb reach their row's tracks by Metal3 stubs, its in, out, dump, vddg and vss
 its column's lines by a Via2. A dummy is a gmfold whose in, en and enb go to the vss track (in
 at vss: its PMOS holds o at vddg with both switches off, so it draws no current), whose out and
-dump sit on its column's lines (real columns) or on the vss track (dummy columns).
+dump sit on its column's lines (through two off switches), which in a dummy column are tied to
+every row's vss track.
 
 Net names that an own check reads (eistapcells.checks.centroid): the lines after the buffers
 en_a_K, enb_a_K, en_b_K, enb_b_K (K the line of eistapcells.dac's order), the outputs out_ap,
