@@ -26,7 +26,6 @@ Measurements and limits (the limits are LIMITS below; signoff judges them):
 Every reader refuses a missing or garbled file; they are tested in tests/test_enbuf.py.
 """
 
-import argparse
 import math
 import os
 import sys
@@ -34,7 +33,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .figures import FigureError, format_figures, parse_figures
+from .command import bench_main
+from .figures import FigureError, parse_figures
 from .gmrail_bench import BenchError, read_wave
 from .ngspice import CORNERS, SimulationError, corner_header, run, signoff_env
 
@@ -256,26 +256,18 @@ def _inputs(schematic: bool, corner: str | None, run_dir: Path | None,
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--schematic", action="store_true",
-                    help="the schematic netlist with the kit's corner libraries")
-    ap.add_argument("--corner", help="corner name, with --schematic (default tt)")
-    ap.add_argument("--dir", type=Path, help="run folder, with --schematic")
-    ap.add_argument("--netlist", type=Path,
-                    help=f"the schematic netlist, with --schematic (default {SCHEMATIC_NETLIST})")
-    args = ap.parse_args(argv)
-    if not args.schematic and (args.corner or args.dir or args.netlist):
-        ap.error("--corner, --dir and --netlist go with --schematic; under signoff the "
-                 "corner and netlist are given")
-    try:
+    def options(ap):
+        ap.add_argument("--netlist", type=Path, help="the schematic netlist, with --schematic "
+                                                     f"(default {SCHEMATIC_NETLIST})")
+
+    def figures_of(args):
         header, netlist, folder, vdd = _inputs(args.schematic, args.corner, args.dir,
                                                args.netlist)
         figures = measure(header, netlist, folder, vdd)
-    except (BenchError, SimulationError, FigureError) as err:
-        print(f"enbuf_bench: {err}", file=sys.stderr)
-        return 1
-    sys.stdout.write(format_figures({k: figures[k] for k in FIGURES}))
-    return 0
+        return {k: figures[k] for k in FIGURES}
+    return bench_main(argv, "enbuf_bench", __doc__.splitlines()[0], figures_of,
+                      (BenchError, SimulationError, FigureError), options,
+                      ("corner", "dir", "netlist"))
 
 
 if __name__ == "__main__":

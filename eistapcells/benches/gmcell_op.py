@@ -12,12 +12,12 @@ and exit non-zero, naming what is wrong, when any figure cannot be had. Corners 
 sample is refused, since each figure is a difference between two units.
 """
 
-import argparse
 import re
 import sys
 from pathlib import Path
 
-from .figures import FigureError, format_figures, parse_figures
+from .command import bench_main
+from .figures import FigureError, parse_figures
 from .ngspice import CORNERS, SimulationError, corner_header, run, signoff_env
 
 CELLS = ("gmcell", "gmcell_steer")
@@ -109,26 +109,16 @@ def measure(header: Path, netlist: Path, run_dir: Path, cell: str = "gmcell") ->
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--schematic", action="store_true",
-                    help="simulate build/netlist/gmcell.spice with the kit's corner libraries")
-    ap.add_argument("--corner", help="corner name, with --schematic (default tt)")
-    ap.add_argument("--dir", type=Path, help="run folder, with --schematic")
-    ap.add_argument("--cell", default="gmcell", choices=CELLS, help="the unit (default gmcell)")
-    args = ap.parse_args(argv)
-    if not args.schematic and (args.corner or args.dir):
-        ap.error("--corner and --dir go with --schematic; under signoff the corner is given")
-    try:
+    def figures_of(args):
         if args.schematic:
             inputs = _schematic_inputs(args.corner or "tt", args.dir, args.cell)
         else:
             inputs = _signoff_inputs()
-        figures = measure(*inputs, cell=args.cell)
-    except (BenchError, SimulationError, FigureError) as err:
-        print(f"gmcell_op: {err}", file=sys.stderr)
-        return 1
-    sys.stdout.write(format_figures(figures))
-    return 0
+        return measure(*inputs, cell=args.cell)
+    return bench_main(argv, "gmcell_op", __doc__.splitlines()[0], figures_of,
+                      (BenchError, SimulationError, FigureError),
+                      lambda ap: ap.add_argument("--cell", default="gmcell", choices=CELLS,
+                                                 help="the unit (default gmcell)"))
 
 
 if __name__ == "__main__":

@@ -36,7 +36,6 @@ Every reader refuses a missing or garbled file; the loop and waveform readers ar
 tests/test_gmrail_bench.py.
 """
 
-import argparse
 import math
 import os
 import sys
@@ -45,7 +44,8 @@ from pathlib import Path
 import numpy as np
 
 from .. import coeffs, dac, pwl
-from .figures import FigureError, format_figures, parse_figures
+from .command import bench_main
+from .figures import FigureError, parse_figures
 from .ngspice import (CORNERS, SINGULAR_FIRST_STEP, SimulationError, corner_header, run,
                       signoff_env)
 
@@ -464,22 +464,12 @@ def _inputs(schematic: bool, corner: str | None, run_dir: Path | None) -> tuple:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--schematic", action="store_true",
-                    help="the schematic netlists with the kit's corner libraries")
-    ap.add_argument("--corner", help="corner name, with --schematic (default tt)")
-    ap.add_argument("--dir", type=Path, help="run folder, with --schematic")
-    args = ap.parse_args(argv)
-    if not args.schematic and (args.corner or args.dir):
-        ap.error("--corner and --dir go with --schematic; under signoff the corner is given")
-    try:
+    def figures_of(args):
         header, rail, unit, folder, vdd_v = _inputs(args.schematic, args.corner, args.dir)
         figures = measure(header, rail, unit, folder, vdd_v)
-    except (BenchError, SimulationError, FigureError, ValueError) as err:
-        print(f"gmrail_bench: {err}", file=sys.stderr)
-        return 1
-    sys.stdout.write(format_figures({k: figures[k] for k in FIGURES}))
-    return 0
+        return {k: figures[k] for k in FIGURES}
+    return bench_main(argv, "gmrail_bench", __doc__.splitlines()[0], figures_of,
+                      (BenchError, SimulationError, FigureError, ValueError))
 
 
 if __name__ == "__main__":

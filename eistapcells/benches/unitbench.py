@@ -1,11 +1,10 @@
 """What the unit benches share: the cell to simulate, wrapped as the study's seven-port `unit`,
 and where its header, netlist and run folder come from (signoff, or the schematic)."""
 
-import argparse
-import sys
 from pathlib import Path
 
-from .figures import FigureError, format_figures
+from .command import bench_main
+from .figures import FigureError
 from .ngspice import CORNERS, SimulationError, corner_header, signoff_env
 
 # The cells and the ports their netlists have, in order.
@@ -47,22 +46,11 @@ def main(argv, bench: str, description: str, measure, seed_ok: bool, why_not: st
     """A unit bench's command line: --cell, and --schematic [--corner] [--dir] off signoff;
     measure(cell, header file, netlist file, folder) -> figures. Prints them, or the error and
     exits 1."""
-    ap = argparse.ArgumentParser(description=description)
-    ap.add_argument("--cell", required=True, choices=sorted(CELL_PORTS))
-    ap.add_argument("--schematic", action="store_true",
-                    help="the schematic netlist with the kit's corner libraries")
-    ap.add_argument("--corner", help="corner name, with --schematic (default tt)")
-    ap.add_argument("--dir", type=Path, help="run folder, with --schematic")
-    args = ap.parse_args(argv)
-    if not args.schematic and (args.corner or args.dir):
-        ap.error("--corner and --dir go with --schematic; under signoff the corner is given")
-    try:
+    def figures_of(args):
         header, netlist, folder = inputs(args.cell, args.schematic, args.corner, args.dir, bench,
                                          seed_ok, why_not)
-        figures = measure(args.cell, header, netlist, folder)
-    except (SimulationError, FigureError, ValueError) as err:
-        print(f"{bench}: {err}", file=sys.stderr)
-        return 1
-    sys.stdout.write(format_figures(figures))
-    return 0
-
+        return measure(args.cell, header, netlist, folder)
+    return bench_main(argv, bench, description, figures_of,
+                      (SimulationError, FigureError, ValueError),
+                      lambda ap: ap.add_argument("--cell", required=True,
+                                                 choices=sorted(CELL_PORTS)))

@@ -86,7 +86,8 @@ and CI print it last. The specification itself is locked:
                         gmcell_steer, gmrail, gmfold, enbuf, gmarray), placer.py (the arrays'
                         common-centroid placement), checks/ (centroid: the placement read back
                         from a GDS), benches/ (signoff's command benches gmcell_op,
-                        unit_toggle, unit_mm, gmrail_bench, enbuf_bench; the unit study
+                        unit_toggle, unit_mm, gmrail_bench, enbuf_bench, and command, their
+                        shared command line; the unit study
                         unit_study, the R2 run r2_study and the rail's ripple study gmrail_study);
                         dac.py (the code's decode and timing), coeffs.py (the code), model.py (the
                         numpy model), tffig.py (the transfer-function figures), pwl.py (PWL
