@@ -133,10 +133,8 @@ klvs: layout sizes
 # thermometer segment's centroid at the array's centre within one pitch, and the halves'.
 CENTROID_ARRAYS := gmarray $(ARRAY_SIZES)
 centroid-check: layout sizes
-	@set -e; for c in $(CENTROID_ARRAYS); do \
-	  case $$c in gmarray) bits="$(gmarray_BITS)";; gmarray_3b) bits="$(gmarray_3b_BITS)";; \
-	    *) echo "centroid-check: no bit counts for $$c" >&2; exit 1;; esac; \
-	  $(PY) -m eistapcells.checks.centroid build/layout/$$c.gds --top $$c $$bits; done
+	@set -e; $(foreach c,$(CENTROID_ARRAYS),$(if $($(c)_BITS),,$(error centroid-check: no \
+	  $(c)_BITS)) $(PY) -m eistapcells.checks.centroid build/layout/$(c).gds --top $(c) $($(c)_BITS);)
 
 # The guard-ring check needs the guard rings, which are not drawn yet (the gm arrays' issue of
 # guard rings draws them).
