@@ -309,6 +309,47 @@ def test_ripple_reads_only_its_span():
     assert g.RIPPLE_FROM_S < g.RIPPLE_TO_S
 
 
+def test_drift_just_past_its_limit_in_both_senses():
+    # a rail still settling from a wrong .op: a ramp over the span, rising and falling
+    t = np.linspace(0, 5e-6, 5001)
+    lim = g.DRIFT_MAX_MV
+    for sense in (1, -1):
+        for drift_mv, past in ((lim * 1.05, True), (lim * 0.95, False)):
+            v = V_OP + sense * drift_mv * 1e-3 * (t - 1e-6) / 2e-6
+            assert g.drift_mv(t, v, 1e-6, 3e-6) == pytest.approx(drift_mv, rel=1e-6)
+            if past:
+                with pytest.raises(g.BenchError, match="settling"):
+                    g.check_settled(t, v, 1e-6, 3e-6)
+            else:
+                assert g.check_settled(t, v, 1e-6, 3e-6) == pytest.approx(drift_mv, rel=1e-6)
+
+
+def test_drift_of_a_periodic_rail_is_nil_and_its_ripple_counts():
+    # 2 mV of 1 MHz ripple over two whole periods: no drift, the ripple is read as it is
+    t = np.linspace(0, 5e-6, 50001)
+    v = V_OP + 1.5e-3 * np.sin(2 * math.pi * 1e6 * t)
+    assert g.check_settled(t, v, 1e-6, 3e-6) < 1e-6
+    assert g.ripple_mv(t, v, 1e-6, V_OP, 3e-6) == pytest.approx(1.5, rel=1e-3)
+
+
+def test_drift_span_outside_the_run_fails():
+    t, v = flat(np.linspace(0, 2e-6, 201))
+    with pytest.raises(g.BenchError, match="not inside"):
+        g.drift_mv(t, v, 1e-6, 3e-6)
+    with pytest.raises(g.BenchError, match="not inside"):
+        g.drift_mv(t, v, 1.5e-6, 1e-6)
+
+
+def test_ripple_deck_starts_where_the_start_up_ended(tmp_path):
+    rail = tmp_path / "rail.spice"
+    rail.write_text(".subckt gmcell_steer in out dump en enb vddg vss\n.ends\n")
+    deck = g.ripple_deck("h", rail, rail, g.design_code(), 1.08, 0.38, vddg0_v=0.9146)
+    assert ".nodeset v(vddg)=0.9146 v(vsen)=0.9146 v(vref)=0.38" in deck
+    assert ".nodeset" not in g.ripple_deck("h", rail, rail, g.design_code(), 1.08, 0.38)
+    with pytest.raises(g.BenchError, match="not a rail"):
+        g.ripple_deck("h", rail, rail, g.design_code(), 1.08, 0.38, vddg0_v=float("nan"))
+
+
 def test_decks_refuse_what_they_cannot_build():
     with pytest.raises(g.BenchError, match="not a level"):
         g._stand_ins(-0.1)

@@ -26,9 +26,10 @@ Measurements and limits (signoff/prims.toml; budgets derived in docs/gmrail.md):
   (<= 3 %), irail_ua (the regulator's own current: <= 3 uA, <= 1.5 uA at tt), istart_na
   (I(vdd_su) once released, <= 50 nA); .ac with voltage then current injection at VINJ ->
   pm_deg, the least phase margin at any 0 dB crossing of either load (>= 45 deg), ugf_khz.
-- ripple deck: both paths' enable lines running the design code (eistapcells.pwl) ->
-  ripple_mv, the peak deviation of VDDG from its mean while both paths run, after their first
-  windows (<= 2 mV).
+- ripple deck: both paths' enable lines running the design code (eistapcells.pwl), its .op
+  started where the start-up run ended -> ripple_mv, the peak deviation of VDDG from its mean
+  while both paths run, after their first windows (<= 2 mV); a rail that moves more than
+  DRIFT_MAX_MV over that period is still settling, and the bench stops with an error.
 - step deck: at the least load, a load current step of the largest code step (the most units
   that change state between two taps, both paths) times a unit's current -> ring_pct, the largest swing past the
   final value after the first peak, over that peak (<= 10 %: no ringing).
@@ -61,6 +62,10 @@ RIPPLE_WINDOWS = 2
 # from path A's second window: one whole period in which both paths run their code
 RIPPLE_FROM_S = pwl.Timing().t0_s + dac.TI_S
 RIPPLE_TO_S = pwl.Timing().t0_s + RIPPLE_WINDOWS * dac.TI_S
+# a rail that moves more than this over the ripple's period is still settling: its figure would
+# be the settling, not the ripple (seen: 9.1 mV at ss_cold from a .op that had failed, against at
+# most 0.014 mV at the other corners); a tenth of the ripple's 2 mV
+DRIFT_MAX_MV = 0.2
 STEP_AT_S = 3e-6
 STEP_RUN_S = 18e-6
 LOOP_FIGURES = ("vddg_v", "gm_us", "gm_err_pct", "irail_ua", "istart_na", "iunit_na")
@@ -170,6 +175,26 @@ def ripple_mv(t, v, t_from_s: float, v_op: float, t_to_s: float = math.inf) -> f
     if not (v_op > 0 and abs(mean / v_op - 1) < 0.5):
         raise BenchError(f"ripple: the rail sits at {mean:.4g} V, not near its .op {v_op:.4g} V")
     return float(np.max(np.abs(v - mean)) * 1e3)
+
+
+def drift_mv(t, v, t_from_s: float, t_to_s: float) -> float:
+    """|V(t_to) - V(t_from)| in mV: zero for a rail in its periodic steady state when the span is
+    whole periods; a rail still settling from a wrong start shows here, not as ripple."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if not (t[0] <= t_from_s < t_to_s <= t[-1]):
+        raise BenchError(f"drift: the span {t_from_s:.3g}..{t_to_s:.3g} s is not inside the run "
+                         f"({t[0]:.3g}..{t[-1]:.3g} s)")
+    a, b = np.interp([t_from_s, t_to_s], t, v)
+    return float(abs(b - a) * 1e3)
+
+
+def check_settled(t, v, t_from_s: float, t_to_s: float) -> float:
+    """The drift over the ripple's period, or BenchError past DRIFT_MAX_MV."""
+    drift = drift_mv(t, v, t_from_s, t_to_s)
+    if drift > DRIFT_MAX_MV:
+        raise BenchError(f"ripple: the rail moves {drift:.3g} mV over one period of the code "
+                         f"(at most {DRIFT_MAX_MV:g}): it is settling, not in its steady state")
+    return drift
 
 
 def startup_err_pct(t, v, v_op: float, t_check_s: float) -> float:
@@ -331,12 +356,20 @@ wrdata startup.txt v(vddg) v(vref)
 
 def ripple_deck(header, rail, unit, code, vdd_v: float, vbias_v: float,
                 cell: str = "gmcell_steer", extra: str = "", windows: int = RIPPLE_WINDOWS,
-                from_s: float = RIPPLE_FROM_S) -> str:
+                from_s: float = RIPPLE_FROM_S, vddg0_v: float | None = None) -> str:
     """Both paths' enable lines running the code into the load for windows windows; cell gmcell
     (the gated unit, no dump) for the study of docs/gmrail.md; extra: more lines on the rail (a
-    decoupling cap); the currents are averaged from from_s."""
+    decoupling cap); the currents are averaged from from_s. vddg0_v: where the start-up run
+    ended, the transient's .op starts there (without it, gmin and source stepping failed at
+    ss_cold and ngspice's transient fallback ended 39 mV low, which the run then settled from)."""
     if cell not in ("gmcell_steer", "gmcell"):
         raise BenchError(f"unknown load cell {cell!r}")
+    nodeset = ""
+    if vddg0_v is not None:
+        if not (isinstance(vddg0_v, float) and 0 < vddg0_v < 1.5):
+            raise BenchError(f"the start-up's end {vddg0_v!r} V is not a rail")
+        nodeset = (f".nodeset v(vddg)={vddg0_v:.6g} v(vsen)={vddg0_v:.6g} "
+                   f"v(vref)={vbias_v:.6g}")
     timing = pwl.Timing(windows=windows, vdd_v=vdd_v)
     lines = [pwl.include(code, timing=timing, complements=True)]
     for p in pwl.PATHS:
@@ -353,6 +386,7 @@ def ripple_deck(header, rail, unit, code, vdd_v: float, vbias_v: float,
     body = "\n".join(lines)
     return f"""gmrail ripple: both paths' enable lines running the design code into {cell} units
 {_common(header, rail, unit, "VDD vdd 0 {vdd}", vbias_v)}
+{nodeset}
 {body}
 {extra}
 .control
@@ -412,8 +446,9 @@ def measure(header: Path, rail: Path, unit: Path, folder: Path, vdd_v: float) ->
     su = {name: startup_err_pct(t, v, v_op, RAMPS_S[name] + T_AFTER_S)
           for name, (t, v, _) in waves.items()}
     d = folder / "ripple"
-    run(ripple_deck(header, rail, unit, code, vdd_v, vbias_v), d, "ripple")
+    run(ripple_deck(header, rail, unit, code, vdd_v, vbias_v, vddg0_v=vddg0_v), d, "ripple")
     t, v = read_wave(d / "ripple.txt")
+    check_settled(t, v, RIPPLE_FROM_S, RIPPLE_TO_S)
     rip = ripple_mv(t, v, RIPPLE_FROM_S, v_op, RIPPLE_TO_S)
     d = folder / "step"
     i_step = step_units * loops["lo"]["iunit_na"] * 1e-9
