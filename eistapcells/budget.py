@@ -309,6 +309,11 @@ def _one_path(plan) -> list:
     return _change(plan, ["oip3"], "one path instead of two", scale=ONE_PATH)
 
 
+def _states_from_one_pair(plan) -> list:
+    names = [r.name for r in plan if r.name.split("/")[-1] in ("tf", "mc")]
+    return _change(plan, names, "the states from one .op pair", cold_ops=2, warm_ops=0)
+
+
 def _reduced(plan) -> list:
     return _change(plan, [r.name for r in plan if r.netlist == "array"],
                    "reduced array netlist", netlist="array_reduced")
@@ -333,35 +338,53 @@ LEVERS = (
     Lever("one path instead of two", "oip3 on afir_path; the requirement's rows stay on the "
           "whole block (section 3), and blocker_tr and tones already run on one path",
           _one_path),
+    Lever("the states from one .op pair", "tf's and mc's 19 states (and the faults' runs of "
+          "them) from two .op with every line on, each unit's gm read from its own out switch's "
+          "current and summed by line: the units are always biased and only steered, so a "
+          "line's units see the same rails on alone or with the others (the method of bench "
+          "gmarray, eistapcells/benches/gmarray_bench.py); not one of section 3's levers",
+          _states_from_one_pair),
     Lever("reduced array netlist", "every row on the array netlist at the reduced netlist's "
           "costs (array_reduced, measured by the lead)", _reduced),
 )
 
-# PLACEHOLDER: filled from the lead's timing runs. Each figure is Measured(value, run), the run
-# a short name of the timing run that made it (e.g. its folder under build/scratch/).
+# Measured on this machine (8 cores, other runs beside), one ngspice thread, corner tt; each
+# figure names its run. "op5" and "op9" are scratch decks of this session: the extracted gmarray
+# of commit 4700dfe (signoff's pex) with its ports held at the unit's levels and every enable low,
+# .op only, KLU and rshunt; op5 on the netlist as extracted, op9 with its capacitors dropped and
+# vss joined into its port (the gm bench's netlist). costbench is eistapcells/benches/costbench.py.
+# A figure marked "estimate" is not measured: it is the measured seconds an iteration times an
+# iteration count, as its text says.
+_OP5 = "op5: .op of the extracted array, 130 iterations, 8.2 s a factorisation"
+_OP9 = "op9: .op of the array with capacitors dropped and vss joined, 180 iterations"
+_UNIT = "costbench on signoff's extracted gmfold (build/scratch/cost/gmfold)"
 COSTS = Costs(
     unit=NetlistCosts(  # the extracted gm unit (gmfold)
-        load_s=Measured(None, None),         # PLACEHOLDER: filled from the lead's timing runs
-        op_s=Measured(None, None),           # PLACEHOLDER: filled from the lead's timing runs
-        warm_op_s=Measured(None, None),      # PLACEHOLDER: filled from the lead's timing runs
-        tran_s_per_us=Measured(None, None),  # PLACEHOLDER: filled from the lead's timing runs
-        ac_point_s=Measured(None, None),     # PLACEHOLDER: filled from the lead's timing runs
+        load_s=Measured(0.258, _UNIT),
+        op_s=Measured(0.00204, _UNIT),
+        warm_op_s=Measured(0.000619, _UNIT),
+        tran_s_per_us=Measured(0.165, _UNIT + ", 1 us after an enable step"),
+        ac_point_s=Measured(8.06e-5, _UNIT),
     ),
     array=NetlistCosts(  # the extracted gm array, 1,206 units, four halves
-        load_s=Measured(None, None),         # PLACEHOLDER: filled from the lead's timing runs
-        op_s=Measured(None, None),           # PLACEHOLDER: filled from the lead's timing runs
-        warm_op_s=Measured(None, None),      # PLACEHOLDER: filled from the lead's timing runs
-        tran_s_per_us=Measured(None, None),  # PLACEHOLDER: filled from the lead's timing runs
-        ac_point_s=Measured(None, None),     # PLACEHOLDER: filled from the lead's timing runs
+        load_s=Measured(42.3, _OP5),
+        op_s=Measured(1120.0, _OP5),
+        warm_op_s=Measured(25.8, "estimate: 3 Newton iterations x op5's 8.6 s an iteration"),
+        tran_s_per_us=Measured(17500.0, "estimate: the unit's 2,036 iterations a us after an "
+                               "enable step (costbench) x op5's 8.6 s an iteration"),
+        ac_point_s=Measured(33.0, "estimate: one complex factorisation at 4 x op5's real one"),
     ),
-    array_reduced=NetlistCosts(  # the same array, reduced netlist
-        load_s=Measured(None, None),         # PLACEHOLDER: filled from the lead's timing runs
-        op_s=Measured(None, None),           # PLACEHOLDER: filled from the lead's timing runs
-        warm_op_s=Measured(None, None),      # PLACEHOLDER: filled from the lead's timing runs
-        tran_s_per_us=Measured(None, None),  # PLACEHOLDER: filled from the lead's timing runs
-        ac_point_s=Measured(None, None),     # PLACEHOLDER: filled from the lead's timing runs
+    array_reduced=NetlistCosts(  # capacitors dropped, vss joined: the gm bench's netlist
+        load_s=Measured(38.6, _OP9),
+        op_s=Measured(43.2, _OP9),
+        warm_op_s=Measured(0.72, "estimate: 3 Newton iterations x op9's 0.24 s an iteration"),
+        tran_s_per_us=Measured(17500.0, "none: a netlist without its capacitors has no "
+                               "transient; the array's figure"),
+        ac_point_s=Measured(33.0, "none: a netlist without its capacitors has no .ac; the "
+                            "array's figure"),
     ),
-    pex_s=Measured(None, None),              # PLACEHOLDER: filled from the lead's timing runs
+    pex_s=Measured(692.0, "signoff's pex of gmarray alone, scratch run of commit 652f20b's "
+                   "tree (docs/review.md, R8)"),
 )
 
 

@@ -50,8 +50,10 @@ def test_a_placeholder_stops_the_table():
                  array_reduced=_nc(6.0, None, 0.75, 45.0, 0.35), pex_s=COSTS.pex_s)
     with pytest.raises(PlaceholderError, match="array_reduced.op_s"):
         render([_row()], left, levers=(), commit="abc1234")
+    no_pex = Costs(unit=COSTS.unit, array=COSTS.array, array_reduced=COSTS.array_reduced,
+                   pex_s=budget.Measured(None, None))
     with pytest.raises(PlaceholderError, match="pex_s"):
-        render(budget.PLAN, budget.COSTS, commit="abc1234")
+        render(budget.PLAN, no_pex, commit="abc1234")
 
 
 @pytest.mark.parametrize("bad", [-1.0, "12", float("nan"), True])

@@ -1,6 +1,6 @@
 """The gmarray bench's readers and figures: limits from signoff/prims.toml, a value just past each
 limit, the worst of two halves in both orders, missing or garbled files; the segment gm of the
-signoff run at tt (tests/cases/gmarray_array_tt.txt) against 16/R_ref by hand; the vss joining
+run at tt (tests/cases/gmarray_tt_*.raw) against 16/R_ref by hand; the vss joining
 against a hand-solved ladder."""
 
 import math
@@ -66,7 +66,8 @@ def raws(scale=None, leak_a=0.0, ref_scale=1.0):
 
 
 def figures(**kw):
-    return g.array_figures(*raws(**kw), devices())
+    lo, hi, _ = raws(**kw)
+    return g.array_figures(lo, hi, devices())
 
 
 # ---- gm ----------------------------------------------------------------------------------------
@@ -112,24 +113,33 @@ def test_reference_scales_every_error():
     assert f["unit_gm_us"] == pytest.approx(0.42 / 1.02)
 
 
-def test_leakage_just_past_the_limit_and_the_larger_half():
+def test_leakage_just_past_the_limit_from_the_unit():
     lim = limit("leak_na", "max")
+    body = array_netlist({}).splitlines()[1:-1]          # 3 units on each output
     for na, past in ((lim * 1.02, True), (lim * 0.98, False)):
-        lo, hi, off = raws()
-        off["i(vobp)"] = na * 1e-9
-        off["i(voan)"] = -na * 0.5e-9
-        f = g.array_figures(lo, hi, off, devices())
-        assert f["leak_na"] == pytest.approx(na)
-        assert (f["leak_na"] > lim) is past
+        for sign in (1, -1):
+            got = g.leak_na(body, sign * na / 3)
+            assert got == pytest.approx(na)
+            assert (got > lim) is past
+    with pytest.raises(g.BenchError, match="off leakage"):
+        g.leak_na(body, float("nan"))
+
+
+def test_a_transient_fallback_op_is_refused():
+    g.check_no_transient_op("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin "
+                            "stepping completed\n")
+    with pytest.raises(g.BenchError, match="transient fallback"):
+        g.check_no_transient_op("Warning: source stepping failed\nNote: Transient op started\n"
+                                "Note: Transient op finished successfully\n")
 
 
 def test_a_unit_lost_or_counted_twice_fails():
-    lo, hi, off = raws()
+    lo, hi, _ = raws()
     with pytest.raises(g.BenchError, match="units"):
-        g.array_figures(lo, hi, off, devices()[:-1])
+        g.array_figures(lo, hi, devices()[:-1])
     lo[f"i(vobn)"] *= 1.01
     with pytest.raises(g.BenchError, match="add to"):
-        g.array_figures(lo, hi, off, devices())
+        g.array_figures(lo, hi, devices())
 
 
 def test_a_segment_or_reference_that_does_not_conduct_fails():
@@ -144,10 +154,10 @@ def test_signoff_run_segment_gm_against_hand():
     # with --schematic --netlist on signoff's extracted gmarray and gmfold of commit 4700dfe):
     # a segment is 16 units of gm 1/R_ref, R_ref = tb_gmcell's rppd, 9,377 squares of about
     # 254 Ohm: 2.38 MOhm, 0.42 uS a unit, 6.7 uS a segment
-    lo, hi, off = (g.read_raw(CASES / f"gmarray_tt_{n}.raw") for n in ("on_lo", "on_hi", "off"))
+    lo, hi = (g.read_raw(CASES / f"gmarray_tt_{n}.raw") for n in ("on_lo", "on_hi"))
     devs = [tuple(l.split()[:2]) + (int(l.split()[2]), int(l.split()[3]))
             for l in (CASES / "gmarray_tt_switches.txt").read_text().splitlines()]
-    f = g.array_figures(lo, hi, off, devs)
+    f = g.array_figures(lo, hi, devs)
     hand_us = 1e6 / 2.38e6
     assert f["unit_gm_us"] == pytest.approx(hand_us, rel=0.1)
     for h in g.HALVES:
@@ -294,13 +304,13 @@ def test_vss_network_must_reach_its_port():
 
 
 def test_psp_orientation_must_be_a_sign():
-    lo, hi, off = raws()
+    lo, hi, _ = raws()
     dev = devices()[0][0]
     ids, sdint = g.device_vectors(dev)
     assert g.drain_current_a(lo, dev, "on_lo") == pytest.approx(lo[f"i({ids})"] * lo[sdint])
     lo[sdint] = 0.5
     with pytest.raises(g.BenchError, match="not \\+1 or -1"):
-        g.array_figures(lo, hi, off, devices())
+        g.array_figures(lo, hi, devices())
 
 
 def test_vss_shift_and_spread_checks():

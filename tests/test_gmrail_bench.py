@@ -381,3 +381,32 @@ def test_a_singular_first_step_passes_only_where_tolerated(tmp_path):
     with pytest.raises(SimulationError, match="differs"):
         run(ECHO.format(line="Error: the .op differs between two tolerances: gm"), tmp_path / "c",
             "d", tolerate=(SINGULAR_FIRST_STEP,))
+
+
+def test_loop_tries_the_next_solver_only_while_kcl_breaks(tmp_path, monkeypatch):
+    rail = tmp_path / "rail.spice"
+    rail.write_text(".subckt gmcell_steer in out dump en enb vddg vss\n.ends\n")
+    decks = []
+
+    def fake(errors):
+        def run(deck, folder, name, tolerate=()):
+            decks.append(deck)
+            if errors:
+                raise errors.pop(0)
+            return "ok"
+        return run
+
+    kcl = g.SimulationError("ngspice reported an error: Error: the .op breaks KCL: ...")
+    monkeypatch.setattr(g, "run", fake([kcl]))
+    assert g.run_loop("h", rail, rail, 298, 0.36, 0.8, tmp_path) == "ok"
+    assert ".options klu" not in decks[0] and ".options klu" in decks[1]
+    decks.clear()
+    monkeypatch.setattr(g, "run", fake([g.SimulationError("singular matrix")]))
+    with pytest.raises(g.SimulationError, match="singular"):
+        g.run_loop("h", rail, rail, 298, 0.36, 0.8, tmp_path)
+    assert len(decks) == 1
+    monkeypatch.setattr(g, "run", fake([kcl, kcl]))
+    with pytest.raises(g.SimulationError, match="breaks KCL"):
+        g.run_loop("h", rail, rail, 298, 0.36, 0.8, tmp_path)
+    with pytest.raises(g.BenchError, match="unknown solver"):
+        g.loop_deck("h", rail, rail, 298, 0.36, 0.8, ".options gear")

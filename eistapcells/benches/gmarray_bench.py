@@ -13,11 +13,12 @@ Stimulus (three decks):
   self-biased unit, and that unit's current -> vddg_v, vtrip_v, iq_na; the array is held at
   that VDDG and trip point.
 - unit deck, the extracted unit alone at that bias: .ac at 1 MHz into in, then into out, with
-  the unit on and off -> the unit's input and output capacitance in each state.
+  the unit on and off -> the unit's input and output capacitance in each state; then an .op
+  with the unit off -> its leakage into its output.
 - array deck, the extracted array: every input at vtrip + vd (+ halves) or vtrip - vd (- halves),
   every output held at vtrip + VSIG (+) or vtrip - VSIG (-), the integration caps' swing, the
-  dumps at vtrip; two reference units (gmfold, on) beside it at the same levels. Three .op:
-  every line on at vd = -DV_V and at +DV_V, every line off at vd = 0.
+  dumps at vtrip; two reference units (gmfold, on) beside it at the same levels. Two .op:
+  every line on at vd = -DV_V and at +DV_V.
 Measurement: a unit's gm is the rise of its out switch's current over 2 DV_V (the - halves'
 inputs fall), so offsets drop out; a line's gm is the sum over its units, read from the layout's
 own wiring (the switch's gate net names its line, its source or drain net its half). The units
@@ -30,13 +31,15 @@ its output's own gm within 0.5 %, or the bench stops (a unit missed or counted t
 - full_gm_err_pct: a whole half against 255 units;
 - seg_sigma_pct: the standard deviation of the 60 segment gm over their mean (the mismatch row,
   at tt over fixed-seed samples); path_gain_err_pct: |path A's gm / path B's - 1|;
-- leak_na: the largest |output current| of a half with every line off (the off array);
+- leak_na: the off array's leakage into a half's output: the units on its output net times the
+  extracted unit's off current into its output at the + half's level (the unit deck's .op);
 - cout_ff: the largest output capacitance of a half, on or off: the capacitors of its output net
   in the extracted array plus, for each unit on that net, the simulated unit's device part (its
   output's capacitance less its own output wiring); cin_on_pf, cin_off_pf: the same for the input
   (the prefilter's load), largest half;
 - unit_gm_us: the reference unit's gm.
-Limits: signoff/prims.toml (segment and bit gm within 2 %, D3 and R10: Cout at most 2 % of Ci).
+Limits: signoff/prims.toml (segment and bit gm within 2 %; Cout measured against D3's 2 % of Ci,
+R10, which it misses: a stretch row).
 
 The array deck's netlist is the extracted one with two changes that an .op cannot see or that are
 bounded here, because Magic's resistance network on vss (4,185 pieces, 72,073 resistors, nodes of
@@ -366,6 +369,10 @@ alter vout ac = 1
 ac lin 1 {F_AC_HZ:g} {F_AC_HZ:g}
 let cout_off_ff = -imag(i(vout)) / {2 * math.pi * F_AC_HZ:.9g} * 1e15
 print cout_off_ff
+* off, its output at the + half's level: the current an off unit leaks into its output
+op
+let ileak_off_na = i(vout) * 1e9
+print ileak_off_na
 .endc
 .end
 """
@@ -431,10 +438,9 @@ def drain_current_a(raw: dict, device: str, what: str) -> float:
 
 def array_deck(header: Path, netlist: Path, ports, vdd_v: float, vddg_v: float,
                vtrip_v: float, shift_v: float, devices) -> str:
-    """Every line on, then every line off. The array's vss is its port at ground, so every other
-    node it sees is moved down by shift_v, the drop of its vss network under its current (the
-    reference units, on their own ground, are not). Two .op on, at -DV_V and +DV_V, each switch's
-    current saved; one .op off at 0."""
+    """Every line on. The array's vss is its port at ground, so every other node it sees is
+    moved down by shift_v, the drop of its vss network under its current (the reference units,
+    on their own ground, are not). Two .op, at -DV_V and +DV_V, each switch's current saved."""
     _supply(vdd_v)
     _level("vddg_v", vddg_v)
     _level("vtrip_v", vtrip_v)
@@ -452,7 +458,7 @@ def array_deck(header: Path, netlist: Path, ports, vdd_v: float, vddg_v: float,
                     {"vdd": "vdda", "vddg": "vgga"}.get(p, p))
     saves = "\n".join(f".save {' '.join(device_vectors(d))}" for d in devices)
     sh = shift_v
-    return f"""gmarray array: each unit's gm from its switch's current, every line on; the off leakage
+    return f"""gmarray array: each unit's gm from its switch's current, every line on
 {_header(header, netlist)}{OPTIONS}
 * the array, every node {sh * 1e6:.1f} uV below the bench's levels (its vss network's drop)
 VDDA vdda 0 {vdd_v - sh:.9g}
@@ -491,10 +497,6 @@ write on_lo.raw
 alter vd dc = {DV_V:g}
 op
 write on_hi.raw
-alter vd dc = 0
-alter ven dc = {-sh:.9g}
-op
-write off.raw
 * the cost of the three .op, for docs/budget.md
 rusage all
 .endc
@@ -554,8 +556,26 @@ def _current(raw: dict, name: str, path: str) -> float:
     raise BenchError(f"{path}: no {name} in the run's data")
 
 
-def array_figures(lo: dict, hi: dict, off: dict, devices) -> dict:
-    """The figures from the three .op (every line on at -DV_V and +DV_V, every line off at 0):
+def check_no_transient_op(log: str) -> None:
+    """ngspice's last resort for an .op, a pseudo-transient, ends where its time runs out, which
+    need not be a solution (seen at fs: buffers drawing 6.8 uA instead of 18 nA): refused."""
+    if re.search(r"^\s*Note: Transient op started", log, re.MULTILINE):
+        raise BenchError("an .op of the array came from ngspice's transient fallback, which "
+                         "need not be an operating point")
+
+
+def leak_na(body, ileak_off_na: float) -> float:
+    """The off array's leakage into the largest half's output: the units on that output net
+    (dummies and spares included) times the extracted unit's off leakage at the same levels;
+    leakage is each device's own, so the units add."""
+    if not math.isfinite(ileak_off_na):
+        raise BenchError(f"the unit's off leakage is {ileak_off_na!r} nA")
+    n = max(units_on_net(body, f"out_{h}", "out") for h in HALVES)
+    return float(n * abs(ileak_off_na))
+
+
+def array_figures(lo: dict, hi: dict, devices) -> dict:
+    """The figures from the two .op (every line on at -DV_V and +DV_V):
     each unit's gm is its switch's current rise over 2 DV_V (the - halves' inputs fall), the
     lines' gm are sums of their units', the reference the on unit's the same way."""
     def gm(name, sense):
@@ -595,7 +615,6 @@ def array_figures(lo: dict, hi: dict, off: dict, devices) -> dict:
         if abs(summed / full[h] - 1) > 0.005:
             raise BenchError(f"half {h}: its units' gm add to {summed:.4g} S, its output's is "
                              f"{full[h]:.4g} S: a unit is missing or counted twice")
-    leak = {h: abs(_current(off, f"vo{h}", "off")) for h in HALVES}
     path_a, path_b = full["ap"] + full["an"], full["bp"] + full["bn"]
     return {
         "unit_gm_us": float((g_ref["p"] + g_ref["n"]) / 2 * 1e6),
@@ -606,7 +625,6 @@ def array_figures(lo: dict, hi: dict, off: dict, devices) -> dict:
                                      for h in HALVES) * 100),
         "seg_sigma_pct": float(seg_g.std(ddof=1) / seg_g.mean() * 100),
         "path_gain_err_pct": float(abs(path_a / path_b - 1) * 100),
-        "leak_na": float(max(leak.values()) * 1e9),
     }
 
 
@@ -651,7 +669,8 @@ def measure(header: Path, netlist: Path, folder: Path, vdd_v: float) -> dict:
     bias = parse_figures(log, ("vddg_v", "vtrip_v", "iq_na"))
     d = folder / "unit"
     log = run(unit_deck(header, netlist, vdd_v, bias["vddg_v"], bias["vtrip_v"]), d, "unit")
-    unit_c = parse_figures(log, ("cin_on_ff", "cout_on_ff", "cin_off_ff", "cout_off_ff"))
+    unit_c = parse_figures(log, ("cin_on_ff", "cout_on_ff", "cin_off_ff", "cout_off_ff",
+                                 "ileak_off_na"))
     devices = switches(body)
     dc_text, r_eq, (G, port, terminals) = dc_netlist(text)
     # the array's vss drop, from its units' current (buffers and leakage add to it: checked)
@@ -661,11 +680,13 @@ def measure(header: Path, netlist: Path, folder: Path, vdd_v: float) -> dict:
     (d / "cells_dc.spice").write_text(dc_text)
     # the first plain Newton step stops at a singular matrix (a dummy's series node between two
     # off NMOS); gmin stepping then converges: each .op is read only through its own currents
-    run(array_deck(header, d / "cells_dc.spice", ports, vdd_v, bias["vddg_v"], bias["vtrip_v"],
-                   shift_v, [dv for dv, _, _, _ in devices]),
-        d, "array", tolerate=(SINGULAR_FIRST_STEP,))
-    lo, hi, off = (read_raw(d / f"{n}.raw") for n in ("on_lo", "on_hi", "off"))
-    figures = array_figures(lo, hi, off, devices)
+    log = run(array_deck(header, d / "cells_dc.spice", ports, vdd_v, bias["vddg_v"],
+                         bias["vtrip_v"], shift_v, [dv for dv, _, _, _ in devices]),
+              d, "array", tolerate=(SINGULAR_FIRST_STEP,))
+    check_no_transient_op(log)
+    lo, hi = (read_raw(d / f"{n}.raw") for n in ("on_lo", "on_hi"))
+    figures = array_figures(lo, hi, devices)
+    figures["leak_na"] = leak_na(body, unit_c["ileak_off_na"])
     figures.update(capacitances(body, unit_body, unit_c))
     return with_vss_bound(figures | vss_figures(lo, G, port, terminals, r_eq, shift_v))
 

@@ -284,15 +284,25 @@ VDUMP dump vcm 0
 """
 
 
-def loop_deck(header, rail, unit, non: int, vbias_v: float, vddg0_v: float) -> str:
+# The loop deck's solvers, tried in turn while its .op breaks KCL: the extraction's node order
+# changes from run to run, and with it which pivots ngspice meets (seen at ss_cold: one run's
+# .op broke KCL with the default solver where the runs before had not)
+LOOP_SOLVERS = ("", ".options klu")
+
+
+def loop_deck(header, rail, unit, non: int, vbias_v: float, vddg0_v: float,
+              solver: str = "") -> str:
     """The .op starts from where the start-up run ended (vddg0_v, vbias_v): from a start with no
     guess, ngspice's gmin and source stepping failed at ss_cold on a clean clone and its
-    transient fallback ended at a point that breaks KCL."""
+    transient fallback ended at a point that breaks KCL. solver: a line of LOOP_SOLVERS."""
+    if solver not in LOOP_SOLVERS:
+        raise BenchError(f"unknown solver line {solver!r}")
     if not (isinstance(vddg0_v, float) and 0 < vddg0_v < 1.5):
         raise BenchError(f"the start-up's end {vddg0_v!r} V is not a rail")
     return f"""gmrail loop: .op and Middlebrook's injections at {non} units steered to out
 {_common(header, rail, unit, "VDD vdd 0 {vdd}", vbias_v)}
 .nodeset v(vddg)={vddg0_v:.6g} v(vsen)={vddg0_v:.6g} v(vref)={vbias_v:.6g}
+{solver}
 {_load_lines(non)}
 * probe pair on the rail; RTB is tb_gmcell's rppd (the ideal loop holds gm = 1/R_tb)
 VMP vddg vgp 0
@@ -434,9 +444,7 @@ def measure(header: Path, rail: Path, unit: Path, folder: Path, vdd_v: float) ->
     loops, pms, ugfs = {}, [], []
     for name, non in (("lo", least), ("hi", most)):
         d = folder / f"loop_{name}"
-        # the deck checks its .op itself, so a singular first Newton step may pass
-        log = run(loop_deck(header, rail, unit, non, vbias_v, vddg0_v), d, "loop",
-                  tolerate=(SINGULAR_FIRST_STEP,))
+        log = run_loop(header, rail, unit, non, vbias_v, vddg0_v, d)
         loops[name] = parse_figures(log, LOOP_FIGURES)
         f, tv, ti = read_loop(d)
         crossings = phase_margins(f, loop_gain(tv, ti))
@@ -455,6 +463,21 @@ def measure(header: Path, rail: Path, unit: Path, folder: Path, vdd_v: float) ->
     run(step_deck(header, rail, unit, least, i_step, vbias_v), d, "step")
     t, v = read_wave(d / "step.txt")
     return summarize(loops, pms, ugfs, su, rip, ring_pct(t, v, STEP_AT_S))
+
+
+def run_loop(header, rail, unit, non: int, vbias_v: float, vddg0_v: float, folder: Path) -> str:
+    """The loop deck with each solver of LOOP_SOLVERS in turn until its .op keeps KCL; any other
+    error, or the last solver's, stops the bench. The start-up rows hold the .op it keeps to
+    account (su_fast_pct, su_slow_pct compare it with the start-up's end)."""
+    for n, solver in enumerate(LOOP_SOLVERS):
+        try:
+            # the deck checks its .op itself, so a singular first Newton step may pass
+            return run(loop_deck(header, rail, unit, non, vbias_v, vddg0_v, solver), folder,
+                       "loop", tolerate=(SINGULAR_FIRST_STEP,))
+        except SimulationError as err:
+            if "breaks KCL" not in str(err) or n == len(LOOP_SOLVERS) - 1:
+                raise
+    raise BenchError("no solver")  # unreachable: the loop returns or raises
 
 
 def summarize(loops: dict, pms: list, ugfs: list, su: dict, rip_mv: float, ring: float) -> dict:

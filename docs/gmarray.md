@@ -121,11 +121,102 @@ would close it, not done: the buffers in two rows under the array instead of col
 (about 4,000 um^2 back by the layout's dimensions), or a narrower buffer (its 21.6 um is the
 pull-down's diode chain and the inverters' fingers side by side).
 
-## What is not measured here
+## Measured (bench gmarray)
 
-The array's electrical figures are the next issue's (gm arrays measured): each segment's gm
-against 16 units, the binary bits, the extracted output capacitance of a half (D3: at most 2% of
-Ci), the input capacitance with all units on and off, the off array's leakage, and the same over
-mismatch samples (signoff/pending own:gmarray:bench). Not estimated here either: the capacitance
-of the enable lines (about 555 um of Metal4 a row, 4 rows a segment) that the buffers drive and
-that counts in the supply's switching current (second review, case 3: own:afir:supply_switching).
+`eistapcells/benches/gmarray_bench.py` measures the extracted array against its own extracted
+unit (gmfold) at the same corner and bias (VDDG from tb_gmcell's constant-gm loop on that unit,
+inputs at its trip point, outputs at the trip point +- 0.15 V, the integration caps' swing). Its
+method, in short (the module's docstring has it whole):
+
+- **gm of each line from one .op pair.** With every line on, two .op (input -+5 mV) give each
+  unit's gm from its own out switch's current; the switch's gate net names its line and its
+  source or drain net its half, read from the extracted netlist, not from the placer. The units
+  are always biased and only steered, so a line's units see the same rails whether their line is
+  on alone or with the others. Each half's units must add to its output's own gm within 0.5 %.
+  (A dc sweep through the 21 states took more than 30 min a corner: each state change fell back
+  to gmin stepping.)
+- **The netlist of those .op.** The extracted array as signoff gives it took 19 min for one .op
+  (130 Newton iterations at 8.2 s a factorisation: Magic's resistor network on vss, 4,185 pieces
+  and 72,073 resistors with nodes of degree 600, and the coupling capacitors fill the matrix).
+  The bench drops the capacitors (open at an .op) and joins the pieces of vss into its port; the
+  network's drop under the units' current (12.6 Ohm x 18 uA = 0.23 mV at tt) is applied as a
+  shift of every other node of the array, and the spread that joining leaves out (solved from the
+  same resistors: 162..369 uV) is added to every gm error at the unit's 0.6 %/mV, so the rows
+  judge the worst it could hide.
+- **Capacitance** of a half's output or input: the capacitors of that net in the extracted array,
+  plus, for each unit on it, the extracted unit's device part (its pin's capacitance from .ac at
+  1 MHz, on and off, less the unit's own wiring on that pin).
+- **Leakage** of the off array into a half's output: the units on that net (255 and the 13 spare
+  slots' dummies) times the extracted unit's off current at the same levels. A first version took
+  it from an .op of the whole array with every line off; at fs that .op fell back to ngspice's
+  pseudo-transient and ended where the buffers drew 6.8 uA (53.9 nA of "leakage" against 0.002 at
+  tt), so the bench now refuses an .op that came from that fallback, and leakage, each device's
+  own, comes from the unit.
+
+`signoff run signoff/prims.toml` on commit 100e2d8 (this machine; its verdict FAIL: the rail
+bench's .op at ss_cold, and arr_leak at fs from the fallback above, both mended since):
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|---|
+| unit_gm_us | 0.4164 | 0.3845 | 0.3758 | 0.4633 | 0.4363 | 0.419 | 0.4105 |
+| seg_gm_err_pct (row: at most 2) | 1.159 | 1.03 | 1.076 | 1.275 | 1.472 | 1.149 | 1.184 |
+| seg_gm_spread_pct | 1.929 | 0.1014 | 1.021 | 3.518 | 10.81 | 0.5174 | 4.951 |
+| bit_gm_err_pct (row: at most 2) | 1.427 | 1.276 | 1.318 | 1.58 | 1.817 | 1.413 | 1.463 |
+| full_gm_err_pct | 1.16 | 1.031 | 1.077 | 1.276 | 1.473 | 1.149 | 1.185 |
+| cout_ff (D3: at most 214) | 781.6 | 745.2 | 776.4 | 775.4 | 804.5 | 780.4 | 782.4 |
+| cin_on_pf | 20.97 | 20.29 | 20.16 | 21.97 | 22.01 | 20.79 | 21.17 |
+| cin_off_pf | 20.98 | 20.09 | 20.15 | 21.99 | 22.13 | 20.8 | 21.19 |
+| vss_spread_uv | 246.9 | 162.2 | 271.8 | 218.5 | 368.7 | 250.1 | 242.8 |
+
+Six fixed-seed mismatch samples at tt, the same run (rows: every sample):
+
+| sample | seg_sigma_pct (at most 3.75) | path_gain_err_pct (at most 1) | seg_gm_err_pct |
+|---|---|---|---|
+| 1 | 1.762 | 0.3227 | 4.756 |
+| 2 | 1.841 | 0.02635 | 1.92 |
+| 3 | 0.8591 | 0.06184 | 8.183 |
+| 4 | 0.8923 | 0.0834 | 5.69 |
+| 5 | 0.6725 | 0.02026 | 3.388 |
+| 6 | 1.754 | 0.07975 | 3.492 |
+
+What they say:
+
+- **Segments and bits** sit within 1.0..1.5 % of 16 (n) times the unit at every corner (the vss
+  bound included), under the 2 % rows. The errors are systematic, the same in every segment: the
+  array's units run about 1 % off the isolated unit (not traced to a cause here; the drops on the
+  array's rails are the candidates), a gain common to every tap.
+- **+ and - halves differ.** The spread column mixes the halves: with their outputs 0.3 V apart
+  (the caps' swing), a unit's gm differs between the + and - halves by 1.9 % at tt and 10.8 % at
+  ff_hot (7.28 against 6.53 uS a segment), within a half the segments agree to 0.01 uS. The
+  unit's output resistance at ff_hot lets its gm follow its output: a gain difference between
+  the + and - halves of a path that the pseudo-differential output turns into even-order error.
+  Not a row here; the block's benches (tf, blocker) are where it counts.
+- **Mismatch:** the segments' sigma is 0.67..1.84 % in the six samples (row: 3.75 %, D3's 15 %
+  over 16 units), and the paths' gains agree within 0.32 %. seg_sigma includes the + and -
+  halves' difference above (about 1 % at tt without mismatch), so it overstates the mismatch.
+  seg_gm_err in the samples compares each segment with one mismatched reference unit, so it
+  moves with that unit (up to 8.2 %); it is judged at the corners only.
+- **Cout misses D3's 2 % of Ci** at every corner: 745..805 fF, 3.5..3.8 times the 214 fF budget
+  (7.0..7.5 % of Ci), about the design review's R10 estimate of 0.8 pF. The output net's wiring
+  is 194..236 fF a half (already near the budget) and each on unit adds 2.0 fF of its node o
+  (0.39 fF off), 268 units a net. The arr_cout row is a stretch row while it misses; the miss is
+  own:gmarray:cout. The model puts f3db at 0.3936 MHz with 7 % of Ci for the design code (Code
+  study, section 5), just above the row's 0.39; closing it needs a smaller node o (the switches'
+  drains and the unit's wiring) or a cascode between the units and the output net.
+- **Cin** is 20..22 pF a half, on or off alike (the steered units stay biased): 83 fF a unit
+  (the plan's estimate: 68 on, 14 off for the gated unit) and 3.6 pF of input wiring. It is the
+  prefilter's load: a 4.5 MHz pole on 21 pF needs about 1.7 kOhm.
+- **Leakage** of the off array: see the CI run's figures (the method changed after this run).
+
+The enable lines' capacitance that the buffers drive, and the switching current it makes, are
+not estimated (own:afir:supply_switching).
+
+## Compute cost
+
+The array's cost of simulation (docs/budget.md, generated by `python3 -m eistapcells.budget`):
+one .op of the extracted array takes 1,120 s of one core (42 s to load it); with its capacitors
+dropped and vss joined, 43 s (both scratch runs of this session on commit 4700dfe's
+extraction); in the signoff run above the bench's array deck took 360 s at tt (three .op, 412
+Newton iterations, every core busy). A transient of the extracted array is estimated at 17,500 s a simulated microsecond (the
+unit's iteration count after an enable step times the array's 8.6 s an iteration), which puts the
+plan's transient benches out of reach: see docs/budget.md.
