@@ -1,6 +1,6 @@
 """The gmarray bench's readers and figures: limits from signoff/prims.toml, a value just past each
 limit, the worst of two halves in both orders, missing or garbled files; the segment gm of the
-run at tt (tests/cases/gmarray_tt_*.raw) against 16/R_ref by hand; the vss joining
+run at tt (tests/cases/gmarray_tt_ops.txt) against 16/R_ref by hand; the vss joining
 against a hand-solved ladder."""
 
 import math
@@ -150,11 +150,16 @@ def test_a_segment_or_reference_that_does_not_conduct_fails():
 
 
 def test_signoff_run_segment_gm_against_hand():
-    # the tt run of the bench (tests/cases/gmarray_tt_*.raw, written by the bench's array deck
-    # with --schematic --netlist on signoff's extracted gmarray and gmfold of commit 4700dfe):
+    # the tt run of the bench (tests/cases/gmarray_tt_ops.txt: the vectors of the array deck's two
+    # .op, with --schematic --netlist on signoff's extracted gmarray and gmfold of commit 4700dfe):
     # a segment is 16 units of gm 1/R_ref, R_ref = tb_gmcell's rppd, 9,377 squares of about
     # 254 Ohm: 2.38 MOhm, 0.42 uS a unit, 6.7 uS a segment
-    lo, hi = (g.read_raw(CASES / f"gmarray_tt_{n}.raw") for n in ("on_lo", "on_hi"))
+    lo, hi = {}, {}
+    for line in (CASES / "gmarray_tt_ops.txt").read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        name, a, b = line.split()
+        lo[name], hi[name] = float(a), float(b)
     devs = [tuple(l.split()[:2]) + (int(l.split()[2]), int(l.split()[3]))
             for l in (CASES / "gmarray_tt_switches.txt").read_text().splitlines()]
     f = g.array_figures(lo, hi, devs)
