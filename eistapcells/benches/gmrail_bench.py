@@ -454,7 +454,10 @@ def measure(header: Path, rail: Path, unit: Path, folder: Path, vdd_v: float) ->
     su = {name: startup_err_pct(t, v, v_op, RAMPS_S[name] + T_AFTER_S)
           for name, (t, v, _) in waves.items()}
     d = folder / "ripple"
-    run(ripple_deck(header, rail, unit, code, vdd_v, vbias_v, vddg0_v=vddg0_v), d, "ripple")
+    # from the start-up's end the first Newton step may stop at a singular matrix (seen at
+    # ff_cold) before gmin stepping converges; the drift and mean checks judge where it ended
+    run(ripple_deck(header, rail, unit, code, vdd_v, vbias_v, vddg0_v=vddg0_v), d, "ripple",
+        tolerate=(SINGULAR_FIRST_STEP,))
     t, v = read_wave(d / "ripple.txt")
     check_settled(t, v, RIPPLE_FROM_S, RIPPLE_TO_S)
     rip = ripple_mv(t, v, RIPPLE_FROM_S, v_op, RIPPLE_TO_S)
