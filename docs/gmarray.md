@@ -206,7 +206,11 @@ What they say:
 - **Cin** is 20..22 pF a half, on or off alike (the steered units stay biased): 83 fF a unit
   (the plan's estimate: 68 on, 14 off for the gated unit) and 3.6 pF of input wiring. It is the
   prefilter's load: a 4.5 MHz pole on 21 pF needs about 1.7 kOhm.
-- **Leakage** of the off array: see the CI run's figures (the method changed after this run).
+- **Leakage** of the off array, the method changed after this run: with the final one (the
+  extracted unit's off current times the 268 units on a net) 0.0034 nA at fs, in a run of the
+  bench off signoff (`--schematic --netlist`) on that signoff run's extracted netlists; the first
+  method gave 0.0020 nA at tt in the signoff run, and 53.9 nA at fs from the fallback described
+  above. Row: at most 8 nA.
 
 The enable lines' capacitance that the buffers drive, and the switching current it makes, are
 not estimated (own:afir:supply_switching).
