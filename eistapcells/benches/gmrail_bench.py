@@ -284,9 +284,8 @@ VDUMP dump vcm 0
 """
 
 
-# The loop deck's solvers, tried in turn while its .op breaks KCL: the extraction's node order
-# changes from run to run, and with it which pivots ngspice meets (seen at ss_cold: one run's
-# .op broke KCL with the default solver where the runs before had not)
+# The loop deck's solvers, tried in turn while its .op breaks KCL (seen at ss_cold: one run's .op
+# broke KCL with the default solver where other runs of the same tree had not; why is not known)
 LOOP_SOLVERS = ("", ".options klu")
 
 
