@@ -497,7 +497,7 @@ write on_lo.raw
 alter vd dc = {DV_V:g}
 op
 write on_hi.raw
-* the cost of the three .op, for docs/budget.md
+* the cost of the two .op, for docs/budget.md
 rusage all
 .endc
 .end
