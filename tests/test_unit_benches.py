@@ -62,3 +62,11 @@ def test_mismatch_bench_on_the_schematic_is_one_without_mismatch(tmp_path):
     fig = dict(line.split(" = ") for line in proc.stdout.splitlines())
     assert float(fig["gm_rel"]) == pytest.approx(1.0, abs=1e-6)
     assert float(fig["gm_us"]) == pytest.approx(0.42, rel=2e-3)
+
+
+def test_constant_gm_loop_is_shared_and_runs_its_point_after_the_last_step():
+    from eistapcells.benches import unitbench
+    text = unitbench.constant_gm_loop("op", "i(a) > i(b)")
+    assert text.count("repeat 40") == 1 and "  if i(a) > i(b)" in text
+    # the point inside the loop, then once more at the last midpoint
+    assert text.count("  op\n") == 1 and text.endswith("alter vg dc = $vg_s\nop")

@@ -67,6 +67,7 @@ import scipy.sparse as sp
 import scipy.sparse.linalg as sla
 
 from .. import dac
+from . import unitbench
 from .command import bench_main
 from .figures import FigureError, parse_figures
 from .ngspice import (CORNERS, SINGULAR_FIRST_STEP, SimulationError, corner_header, run,
@@ -82,7 +83,6 @@ GM_PCT_PER_MV = 0.6
 # the shift applied from the units' current may miss the buffers' and leakage's share by this
 # much, 0.03 % of a unit's gm at 0.6 %/mV
 VSS_SHIFT_TOL_V = 50e-6
-RREF = "XRREF nr1 0 0 rppd w=0.5e-6 l=4688.37e-6 m=1 b=0"   # tb_gmcell's reference, 2.38 MOhm
 # ngspice's default tolerances: tighter ones (reltol 1e-5, abstol 1e-15) kept the extracted
 # array's .op from converging at all; KLU, and 1 fS from each node for the dummies' series nodes
 OPTIONS = ".options klu rshunt=1e15"
@@ -291,32 +291,13 @@ X3 inp o3 nth vdd 0 vg 0 gmfold
 VO3 nth o3 0
 VR nr 0 {2 * DV_V:g}
 VMR nr nr1 0
-{RREF}
+{unitbench.RREF}
 * the unit's own current, for the array's vss drop
 XQ nq nq nq vdd 0 vgq 0 gmfold
 VMQ vg vgq 0
 .control
 set num_threads=1
-op
-let vdd_v = v(vdd)
-set lo = 0.2
-set hi = "$&vdd_v"
-repeat 40
-  let vg_try = ($lo + $hi) / 2
-  set vg_s = "$&vg_try"
-  alter vg dc = $vg_s
-  op
-  * gm rises with VDDG: above 1/R the rail is too high
-  if i(vo3) - i(vo2) > i(vmr)
-    set hi = "$vg_s"
-  else
-    set lo = "$vg_s"
-  end
-end
-let vg_try = ($lo + $hi) / 2
-set vg_s = "$&vg_try"
-alter vg dc = $vg_s
-op
+{unitbench.constant_gm_loop("op", "i(vo3) - i(vo2) > i(vmr)")}
 if abs((i(vo3) - i(vo2)) / i(vmr) - 1) > 1e-3
   echo Error: the constant-gm loop did not settle: VDDG at a bound of 0.2 V .. VDD
 end
@@ -348,27 +329,7 @@ VENB enb 0 0
 XU uin uout vcm en enb vddg 0 gmfold
 .control
 set num_threads=1
-alter vin ac = 1
-ac lin 1 {F_AC_HZ:g} {F_AC_HZ:g}
-let cin_on_ff = -imag(i(vin)) / {2 * math.pi * F_AC_HZ:.9g} * 1e15
-print cin_on_ff
-alter vin ac = 0
-alter vout ac = 1
-ac lin 1 {F_AC_HZ:g} {F_AC_HZ:g}
-let cout_on_ff = -imag(i(vout)) / {2 * math.pi * F_AC_HZ:.9g} * 1e15
-print cout_on_ff
-alter ven dc = 0
-alter venb dc = {vdd_v:g}
-alter vout ac = 0
-alter vin ac = 1
-ac lin 1 {F_AC_HZ:g} {F_AC_HZ:g}
-let cin_off_ff = -imag(i(vin)) / {2 * math.pi * F_AC_HZ:.9g} * 1e15
-print cin_off_ff
-alter vin ac = 0
-alter vout ac = 1
-ac lin 1 {F_AC_HZ:g} {F_AC_HZ:g}
-let cout_off_ff = -imag(i(vout)) / {2 * math.pi * F_AC_HZ:.9g} * 1e15
-print cout_off_ff
+{_ac_blocks(vdd_v)}
 * off, its output at the + half's level: the current an off unit leaks into its output
 op
 let ileak_off_na = i(vout) * 1e9
@@ -376,6 +337,23 @@ print ileak_off_na
 .endc
 .end
 """
+
+
+def _ac_blocks(vdd_v: float) -> str:
+    """The unit deck's four .ac runs: into in, then into out, on, then off; C = -Im(I) / w."""
+    w = 2 * math.pi * F_AC_HZ
+    out, last = [], None
+    for state in ("on", "off"):
+        if state == "off":
+            out += ["alter ven dc = 0", f"alter venb dc = {vdd_v:g}"]
+        for pin, src in (("in", "vin"), ("out", "vout")):
+            if last:
+                out.append(f"alter {last} ac = 0")
+            out += [f"alter {src} ac = 1", f"ac lin 1 {F_AC_HZ:g} {F_AC_HZ:g}",
+                    f"let c{pin}_{state}_ff = -imag(i({src})) / {w:.9g} * 1e15",
+                    f"print c{pin}_{state}_ff"]
+            last = src
+    return "\n".join(out)
 
 
 # the sources on the array's nodes, whose currents add to its vss current

@@ -21,7 +21,6 @@ from .ngspice import run
 from .unit_study import DV_V
 
 BANK = 16
-RREF = "XRREF nr1 0 0 rppd w=0.5e-6 l=4688.37e-6 m=1 b=0"   # tb_gmcell's reference, 2.38 MOhm
 OPTIONS = ".options reltol=1e-6 abstol=1e-16 vntol=1e-9"              # tb_gmcell's
 
 
@@ -43,25 +42,7 @@ VMR nr nr1 0
 .control
 set num_threads=1
 set numdgt=15
-op
-let vdd_v = v(vdd)
-set lo = 0.2
-set hi = "$&vdd_v"
-repeat 40
-  let vg_try = ($lo + $hi) / 2
-  set vg_s = "$&vg_try"
-  alter vg dc = $vg_s
-  dc vin {m_dv} {dv} {two_dv}
-  if (i(vob)[1] - i(vob)[0]) / {bank} > i(vmr)[0]
-    set hi = "$vg_s"
-  else
-    set lo = "$vg_s"
-  end
-end
-let vg_try = ($lo + $hi) / 2
-set vg_s = "$&vg_try"
-alter vg dc = $vg_s
-dc vin {m_dv} {dv} {two_dv}
+{loop}
 let gmb = (i(vob)[1] - i(vob)[0]) / {two_dv} / {bank}
 let gmd = (i(vod)[1] - i(vod)[0]) / {two_dv}
 if gmb <= 0
@@ -80,8 +61,11 @@ print gm_rel gm_us
 
 def deck(header: str, subckt: str) -> str:
     bank = "\n".join(f"XB{k} nin ob nth vdd 0 vg 0 unit" for k in range(1, BANK + 1))
+    loop = unitbench.constant_gm_loop(f"dc vin {-DV_V:g} {DV_V:g} {2 * DV_V:g}",
+                                      f"(i(vob)[1] - i(vob)[0]) / {BANK} > i(vmr)[0]")
     return DECK.format(header=header, subckt=subckt, options=OPTIONS, bank=BANK,
-                       bank_lines=bank, rref=RREF, dv=DV_V, m_dv=-DV_V, two_dv=2 * DV_V)
+                       bank_lines=bank, rref=unitbench.RREF, dv=DV_V, m_dv=-DV_V,
+                       two_dv=2 * DV_V, loop=loop)
 
 
 def measure(cell: str, header: Path, netlist: Path, folder: Path) -> dict:

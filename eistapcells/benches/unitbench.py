@@ -13,6 +13,36 @@ CELL_PORTS = {"gmcell": "in out en enb vddg vss",
 UNIT_PORTS = "in out dump en enb vddg vss"
 
 
+# tb_gmcell's reference rppd, 2.38 MOhm: the constant-gm loop holds a unit's gm at 1/R of it
+RREF = "XRREF nr1 0 0 rppd w=0.5e-6 l=4688.37e-6 m=1 b=0"
+
+
+def constant_gm_loop(point: str, above: str) -> str:
+    """The control lines of tb_gmcell's constant-gm loop: VG by 40 bisection steps between
+    0.2 V and VDD, point (an analysis) at each, while above (a condition) says gm is over
+    1/R_ref; the last step's midpoint is simulated once more."""
+    return f"""op
+let vdd_v = v(vdd)
+set lo = 0.2
+set hi = "$&vdd_v"
+repeat 40
+  let vg_try = ($lo + $hi) / 2
+  set vg_s = "$&vg_try"
+  alter vg dc = $vg_s
+  {point}
+  * gm rises with VDDG: above 1/R the rail is too high
+  if {above}
+    set hi = "$vg_s"
+  else
+    set lo = "$vg_s"
+  end
+end
+let vg_try = ($lo + $hi) / 2
+set vg_s = "$&vg_try"
+alter vg dc = $vg_s
+{point}"""
+
+
 def wrapper(cell: str, netlist: Path) -> str:
     """The cell's netlist and a `.subckt unit` around one instance of it (gmcell has no dump)."""
     if cell not in CELL_PORTS:
