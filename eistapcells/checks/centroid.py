@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# centroid.py  Common-centroid check of the drawn gm arrays
+# ----------------------------------------------------------------------------
 """The centroid checker: reads the gm array's placement back from the drawn layout (a GDS).
 
     python3 -m eistapcells.checks.centroid GDS --top CELL [--unit gmfold] --therm-bits T --bin-bits B
@@ -28,11 +31,11 @@ import argparse
 import re
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as kdb
 
 from .. import placer
+from .gdsread import InputError, layer_index, read_gds
 
 M2, V2, M3, V3, M4, V4, M5 = (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
 M2_TEXT = (10, 25)
@@ -42,10 +45,6 @@ GRID_TOL_UM = 1e-3                    # 1 nm
 EPS = 1e-9
 HALF_OF_OUT = {f"out_{h}": h for h in placer.HALVES}
 EN_RE = re.compile(r"en_([ab])_(\d+)")
-
-
-class InputError(Exception):
-    """An input the checker cannot read (exit status 2)."""
 
 
 @dataclass
@@ -85,38 +84,17 @@ class Report:
         return "\n".join(self.lines + [self.summary()]) + "\n"
 
 
-def _read(gds) -> kdb.Layout:
-    path = Path(gds)
-    if not path.is_file():
-        raise InputError(f"{gds}: no such file")
-    with open(path, "rb") as f:
-        head = f.read(4)
-    if head != b"\x00\x06\x00\x02":          # a GDSII stream opens with its HEADER record
-        raise InputError(f"{gds}: not a GDS file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as e:
-        raise InputError(f"{gds}: not a readable GDS ({str(e).splitlines()[0]})") from None
-    return layout
-
-
-def _layer(layout, ld):
-    idx = layout.find_layer(*ld)
-    return layout.layer(*ld) if idx is None else idx
-
-
 def _unit_labels(layout, unit_cell):
     """The unit's en and out points (unit frame, dbu) on Metal2; InputError if it has none."""
     pts = {"en": [], "out": []}
-    it = kdb.RecursiveShapeIterator(layout, unit_cell, _layer(layout, M2_TEXT))
+    it = kdb.RecursiveShapeIterator(layout, unit_cell, layer_index(layout, M2_TEXT))
     it.shape_flags = kdb.Shapes.STexts
     while not it.at_end():
         t = it.shape().text
         if t.string in pts:
             pts[t.string].append(it.trans() * t.trans.disp.to_p())
         it.next()
-    m2 = kdb.Region(kdb.RecursiveShapeIterator(layout, unit_cell, _layer(layout, M2)))
+    m2 = kdb.Region(kdb.RecursiveShapeIterator(layout, unit_cell, layer_index(layout, M2)))
     for name, ps in pts.items():
         if not ps:
             raise InputError(f"unit cell {unit_cell.name} has no '{name}' label on "
@@ -191,7 +169,7 @@ def _grid(values, size):
 
 def _extract(layout, top):
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    lay = {ld: l2n.make_layer(_layer(layout, ld), f"{ld[0]}_{ld[1]}")
+    lay = {ld: l2n.make_layer(layer_index(layout, ld), f"{ld[0]}_{ld[1]}")
            for ld in (M2, V2, M3, V3, M4, V4, M5)}
     chain = (M2, V2, M3, V3, M4, V4, M5)
     for ld in chain:
@@ -211,7 +189,7 @@ def check(gds, top: str, unit: str = "gmfold", therm_bits: int = 4,
     """Read the layout and check its placement; InputError if it cannot be read."""
     units_per_line = placer.line_units(therm_bits, bin_bits)
     nlines = len(units_per_line)
-    layout = _read(gds)
+    layout = read_gds(gds)
     top_cell = layout.cell(top)
     if top_cell is None:
         raise InputError(f"{gds}: no cell named {top}")
