@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# gmarray.py  The four gmDAC halves drawn as one array
+# ----------------------------------------------------------------------------
 """gmarray: the filter's four gmDAC halves (A+, A-, B+, B-) drawn as one array of folded steered
 units (gmfold), with a dummy row and column on every side, a local enable buffer (enbuf) a line,
 and one output spine a half (architecture, sections 1 and 4; D3; design review R5 and R10).
@@ -11,6 +14,8 @@ and one output spine a half (architecture, sections 1 and 4; D3; design review R
     enbuf: path A's buffers left of the array, path B's right, each near one of its rows
     spines (Metal4): the inputs on the top dummy row's free tracks, dump, vddg and vss on the
     bottom dummy row's; the outputs (one a half, on one edge) and vdd below the array
+    guard ring: a guardring cell round the tiles, 0.6 um off their edge, tied to the vss spine
+    where it crosses the ring's left and right sides
 
 A unit's en and enb reach their row's tracks by Metal3 stubs, its in, out, dump, vddg and vss
 its column's lines by a Via2. A dummy is a gmfold whose in, en and enb go to the vss track (in
@@ -33,7 +38,7 @@ from dataclasses import dataclass
 
 from .. import kitgeom, placer, tech
 from ..magic import Rect
-from . import enbuf, gmcell, gmfold, gmrail
+from . import enbuf, gmcell, gmfold, gmrail, guardring
 from .gmcell_steer import GmSteerParams
 
 HALVES = ("ap", "an", "bp", "bn")
@@ -52,9 +57,11 @@ TRUNK_PITCH = 0.6      # Metal5 trunk to trunk: 0.3 + M5.b 0.21, with air
 TRUNK_X0 = 0.6         # first trunk from the dummy column's outer edge
 SPINE_PITCH = 0.8      # spine to spine above and below the array (Metal4), with air
 OUT_PITCH = 1.2        # the output spines a little farther apart: less coupling between halves
-SPINE_GAP = 0.8        # the array's edge to its first spine
+SPINE_GAP = 1.6        # the array's edge to its first spine: below the guard ring, so that no
+#                        output runs over the ring's Metal1 (its own Cout, one half only)
 BUF_GAP = 1.0          # the last jog lane to the buffer column
-JOG_X0 = 1.0           # the first jog lane from the array's edge
+JOG_X0 = 1.6           # the first jog lane from the array's edge: outside the guard ring and
+#                        its vss via stack (M3.b from the stack's Metal3 pad)
 LANE_PITCH = 0.6       # jog lane to lane (Metal3, 0.3 wide)
 LANE_SPACE = 0.4       # two jogs on one lane: their Metal3 ends and Via2/Via3 apart (M3.b)
 BUF_SPACE = 0.6        # between two buffers of a column
@@ -346,7 +353,24 @@ class Array:
         self.columns(spines)
         self.rows_and_trunks()
         self.buffers(spines)
+        self.ring(spines)
         return self.s
+
+    def ring(self, spines: dict) -> None:
+        """The guard ring round the tiles, tied to the vss spine by a via stack on each side
+        where the spine crosses it."""
+        rp = ring_params(self.p, self.tile)
+        d = rp.inset_um
+        self.s.comment("guard ring round the tiles, tied to the vss spine on both sides")
+        self.s.subcell(f"{self.cell}_ring", "ring", self.x(0) - d, tech.snap(self.oy - d),
+                       rp.width_um, rp.height_um)
+        y = spines["vss"]
+        mid = d - guardring.PTAP_W / 2
+        for x in (self.x(0, -mid), self.x(self.g.cols, mid)):
+            self.s.via(1, x, y)
+            for n in (2, 3):
+                self.s.paint(f"metal{n}", _box(x, y, 0.25, 0.25))
+                self.s.via(n, x, y)
 
     def tiles(self) -> None:
         self.s.comment("the tiles: gmfold with its vias and stubs, odd rows mirrored")
@@ -610,12 +634,21 @@ def buffer_sub(bp) -> Sub:
     return sub_script(enbuf.layout_script(bp, geom, cell=BUF_CELL), enbuf.PORTS)
 
 
+def ring_params(p: GmArrayParams, tile: gmfold.Tile) -> guardring.GuardRingParams:
+    """The guard ring's box: the tiles, dummies included."""
+    g = grid(p)
+    return guardring.GuardRingParams(box_w_um=tech.snap(g.cols * tile.width_um),
+                                     box_h_um=tech.snap(g.rows * tile.height_um))
+
+
 def layout_script(p: GmArrayParams, unit: tuple, buf: Sub, cell: str = "gmarray",
                   gds_path: str | None = None, lef_path: str | None = None) -> str:
     """Magic Tcl that draws gmfold, enbuf, the four tile cells and the array, its box from the
     origin; unit is unit_sub(), buf buffer_sub()."""
     usub, tile = unit
     parts = [usub.tcl, buf.tcl]
+    ring = guardring.layout_script(ring_params(p, tile), cell=f"{cell}_ring")
+    parts.append(sub_script(ring, ("vss",)).tcl)
     for kind in KINDS:
         t = tile_script(f"{cell}_t{kind}", kind, "gmfold", tile)
         # The tile's box is the unit's: Magic places a mirrored cell by its box, and the
