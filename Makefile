@@ -1,10 +1,12 @@
-# eistapcells: layouts, netlists and views of the primitives, and the project's tests.
+# ----------------------------------------------------------------------------
+# Makefile  Layouts, netlists, views and tests of eistapcells
+# ----------------------------------------------------------------------------
 #   make            every layout and view into build/ (the main job)
 #   make layout     the generators' Tcl, then Magic headless with the kit's magicrc
 #   make netlist    xschem netlists (mk/netlist.mk)
 #   make klvs       the kit's KLayout LVS (run_lvs.py --run_mode=deep) on each primitive
 #   make centroid-check  the centroid check of every gm array, read from its drawn layout
-#   make ring-check the guard-ring check of the gm arrays
+#   make ring-check the guard-ring check of every built layout that holds a gm array
 #   make test       pytest, every signoff run, klvs; prints signoff/pending at the end
 #   make png, make datasheets   the layout pictures and figure tables of docs/
 # Needs PDK_ROOT (the kit is $PDK_ROOT/ihp-sg13g2), magic, xschem, ngspice, klayout and signoff.
@@ -26,8 +28,9 @@ KPY := PYTHONPATH=$(CURDIR) $(KLAYOUT_PYTHON)
 # gmrail: the constant-gm replica regulator that makes VDDG from gmcell_steer units (D1).
 # gmfold: gmcell_steer folded for the array (series NMOS side by side), the tile gmarray abuts.
 # enbuf: the local enable buffer with a weak pull-down at its input (design review R5).
-# gmarray: the four gmDAC halves with dummies, buffers and spines (architecture, section 4).
-PRIMS := gmcell gmcell_steer gmrail gmfold enbuf gmarray
+# gmarray: the four gmDAC halves with dummies, buffers, spines and guard ring (section 4).
+# guardring: closed substrate ring round a box. shieldline: a line between grounded shields.
+PRIMS := gmcell gmcell_steer gmrail gmfold enbuf gmarray guardring shieldline
 # The primitives whose benches fill a datasheet (docs/CELL_figures.md).
 DATASHEETS := gmcell gmcell_steer gmrail enbuf gmarray
 # Other sizes of the gm unit, drawn by the same generator and signed off for DRC, LVS and
@@ -40,6 +43,14 @@ gmcell_wide_ARGS := --nser-n 1 --wn-um 2.0 --ln-um 3 --wp-um 3 --lp-um 3
 # drawn, matched and checked on every run.
 ARRAY_SIZES := gmarray_3b
 gmarray_3b_ARGS := --therm-bits 1 --bin-bits 2 --cols-per-half 2
+# The guard ring with its n-well ring (vdd) inside, round another box.
+RING_SIZES := guardring_nw
+guardring_nw_ARGS := --nwell --box-w-um 30 --box-h-um 12
+# The shielded line's coupling structures (bench shield): a victim line beside the shield, and
+# the same victim beside the line drawn without its shields.
+SHIELD_SIZES := shieldline_vic shieldline_bare
+shieldline_vic_ARGS := --victim-um 0.3
+shieldline_bare_ARGS := --victim-um 0.3 --bare
 # The arrays' bit counts, for the centroid check.
 gmarray_BITS := --therm-bits 4 --bin-bits 4
 gmarray_3b_BITS := --therm-bits 1 --bin-bits 2
@@ -75,8 +86,13 @@ sizes:
 	  $(PY) -m eistapcells.xschem gmcell build/xschem/$(c).sch $($(c)_ARGS);)
 	@set -e; $(foreach c,$(ARRAY_SIZES),$(call LAYOUT_RUN,$(c),gmarray,$($(c)_ARGS)); \
 	  $(PY) -m eistapcells.xschem gmarray build/xschem/$(c).sch $($(c)_ARGS);)
+	@set -e; $(foreach c,$(RING_SIZES),$(call LAYOUT_RUN,$(c),guardring,$($(c)_ARGS)); \
+	  $(PY) -m eistapcells.xschem guardring build/xschem/$(c).sch $($(c)_ARGS);)
+	@set -e; $(foreach c,$(SHIELD_SIZES),$(call LAYOUT_RUN,$(c),shieldline,$($(c)_ARGS)); \
+	  $(PY) -m eistapcells.xschem shieldline build/xschem/$(c).sch $($(c)_ARGS);)
 	@$(MAKE) --no-print-directory $(GMCELL_SIZES:%=build/netlist/%.spice) \
-	  $(ARRAY_SIZES:%=build/netlist/%.spice)
+	  $(ARRAY_SIZES:%=build/netlist/%.spice) $(RING_SIZES:%=build/netlist/%.spice) \
+	  $(SHIELD_SIZES:%=build/netlist/%.spice)
 
 build/netlist/gmarray_%.spice: build/xschem/gmarray_%.sch $(ARRAY_SCH) $(NETLIST_RC)
 	@$(call NETLIST_RUN,1)
@@ -84,10 +100,16 @@ build/netlist/gmarray_%.spice: build/xschem/gmarray_%.sch $(ARRAY_SCH) $(NETLIST
 build/netlist/gmcell_%.spice: build/xschem/gmcell_%.sch $(NETLIST_RC)
 	@$(call NETLIST_RUN,1)
 
+build/netlist/guardring_%.spice: build/xschem/guardring_%.sch $(NETLIST_RC)
+	@$(call NETLIST_RUN,1)
+
+build/netlist/shieldline_%.spice: build/xschem/shieldline_%.sch $(NETLIST_RC)
+	@$(call NETLIST_RUN,1)
+
 # Copies the LEF abstracts just built over the committed ones (signoff's [[rebuilt]] compares them).
-views: layout
+views: layout sizes
 	@mkdir -p views/lef
-	@for c in $(PRIMS); do cp build/layout/$$c.lef views/lef/$$c.lef; done
+	@for c in $(PRIMS) $(RING_SIZES); do cp build/layout/$$c.lef views/lef/$$c.lef; done
 
 # The kit's KLayout LVS reads MOS as M lines: xschem's LVS netlist mode writes them.
 CDL_RUN = mkdir -p build/netlist "$$HOME/.xschem"; rm -f $@; \
@@ -118,7 +140,10 @@ build/netlist/gmarray.cdl: xschem/gmarray.sch $(ARRAY_SCH) $(NETLIST_RC)
 build/netlist/gmarray_%.cdl: build/xschem/gmarray_%.sch $(ARRAY_SCH) $(NETLIST_RC)
 	@$(CDL_RUN)
 
-KLVS_CELLS := $(PRIMS) $(GMCELL_SIZES) $(ARRAY_SIZES)
+# The guard rings and shielded lines hold no device, and the kit's LVS extracts an empty netlist
+# from them and reports a mismatch (signoff/pending, their tool: rows).
+NO_DEVICE := guardring $(RING_SIZES) shieldline $(SHIELD_SIZES)
+KLVS_CELLS := $(filter-out $(NO_DEVICE),$(PRIMS) $(GMCELL_SIZES) $(ARRAY_SIZES))
 klvs: layout sizes
 	@$(MAKE) --no-print-directory $(KLVS_CELLS:%=build/netlist/%.cdl)
 	@set -e; for c in $(KLVS_CELLS); do \
@@ -136,10 +161,12 @@ centroid-check: layout sizes
 	@set -e; $(foreach c,$(CENTROID_ARRAYS),$(if $($(c)_BITS),,$(error centroid-check: no \
 	  $(c)_BITS)) $(PY) -m eistapcells.checks.centroid build/layout/$(c).gds --top $(c) $($(c)_BITS);)
 
-# The guard-ring check needs the guard rings, which are not drawn yet (the gm arrays' issue of
-# guard rings draws them).
+# Every gm array in the layouts as built (make, make layout, make sizes) must sit in a closed
+# substrate ring tied to vss (eistapcells/checks/ring.py). It does not redraw them: the no_ring
+# fault patches a generator, runs make layout, and then this on its copy.
+RING_LAYOUTS := gmarray $(ARRAY_SIZES)
 ring-check:
-	@echo "ring-check: no guard ring and no ring check exist yet (signoff/pending own:ring:check)" >&2; exit 1
+	@$(PY) -m eistapcells.checks.ring $(RING_LAYOUTS:%=build/layout/%.gds)
 
 png: layout
 	@mkdir -p docs
@@ -161,6 +188,7 @@ test: all
 	signoff run signoff/afir.toml || st=1; \
 	$(MAKE) --no-print-directory klvs || st=1; \
 	$(MAKE) --no-print-directory centroid-check || st=1; \
+	$(MAKE) --no-print-directory ring-check || st=1; \
 	echo "== signoff/pending (open items) =="; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$st
 

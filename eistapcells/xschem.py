@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# xschem.py  xschem schematics of flat cells
+# ----------------------------------------------------------------------------
 """Write xschem 3.4 schematics (.sch text) of flat cells made of kit symbols.
 
 A device is (name, symbol, {pin: net}, {param: value}); name is the xschem instance name (the
@@ -11,6 +14,8 @@ drawing needs no wires. Ports are ipin, opin or iopin symbols in the subcircuit'
     python -m eistapcells.xschem gmfold xschem/gmfold.sch
     python -m eistapcells.xschem enbuf xschem/enbuf.sch
     python -m eistapcells.xschem gmarray xschem/gmarray.sch [--therm-bits 1 --bin-bits 2 ...]
+    python -m eistapcells.xschem guardring xschem/guardring.sch [--nwell ...]
+    python -m eistapcells.xschem shieldline xschem/shieldline.sch [--victim-um 0.3 ...]
 
 A symbol is looked up in the kit's library first, then in the project's xschem/ (gmcell_steer.sym).
 """
@@ -254,13 +259,15 @@ def gmarray_schematic(p, cell: str = "gmarray") -> str:
 
 def main(argv=None) -> int:
     import argparse
-    from .cells import enbuf, gmarray, gmcell, gmcell_steer, gmfold, gmrail
+    from .cells import enbuf, gmarray, gmcell, gmcell_steer, gmfold, gmrail, guardring, shieldline
     cells = {"gmcell": (gmcell, gmcell_schematic),
              "gmcell_steer": (gmcell_steer, gmcell_steer_schematic),
              "gmrail": (gmrail, gmrail_schematic),
              "gmfold": (gmcell_steer, gmfold_schematic),
              "enbuf": (enbuf, enbuf.schematic_text),
-             "gmarray": (gmarray, gmarray_schematic)}
+             "gmarray": (gmarray, gmarray_schematic),
+             "guardring": (guardring, guardring.schematic_text),
+             "shieldline": (shieldline, shieldline.schematic_text)}
     ap = argparse.ArgumentParser(description="Write the xschem schematic of a primitive.")
     # A sub-command a cell, so that each takes its own size options.
     sub = ap.add_subparsers(dest="cell", required=True, metavar="{" + ",".join(cells) + "}")

@@ -1,4 +1,7 @@
-# Netlists of the xschem views (included by the Makefile):
+# ----------------------------------------------------------------------------
+# netlist.mk  Netlists of the xschem views
+# ----------------------------------------------------------------------------
+# Included by the Makefile:
 #   build/netlist/gmcell.spice     .subckt gmcell, the schematic that LVS and the benches read
 #   build/netlist/gmcell_steer.spice  .subckt gmcell_steer, the steered unit, for LVS
 #   build/netlist/tb_gmcell.spice  the testbench that eistapcells.benches.gmcell_op runs
@@ -7,6 +10,8 @@
 #   build/netlist/gmfold.spice     .subckt gmfold, the steered unit folded for the array
 #   build/netlist/enbuf.spice      .subckt enbuf, the enable buffer
 #   build/netlist/gmarray.spice    .subckt gmarray, the four gmDAC halves with their buffers
+#   build/netlist/guardring.spice  .subckt guardring, the substrate ring (ports only: no device)
+#   build/netlist/shieldline.spice .subckt shieldline, the shielded line (ports only: no device)
 # xschem/xschemrc sources the kit's xschemrc from $PDK_ROOT and adds xschem/ for the cells' symbols.
 
 NETLIST_DIR := build/netlist
@@ -29,7 +34,8 @@ ARRAY_SCH := xschem/gmfold.sch xschem/gmfold.sym xschem/enbuf.sch xschem/enbuf.s
 .PHONY: netlist schematics
 netlist: $(NETLIST_DIR)/gmcell.spice $(NETLIST_DIR)/gmcell_steer.spice $(NETLIST_DIR)/tb_gmcell.spice \
 	$(NETLIST_DIR)/tb_gmcell_steer.spice $(NETLIST_DIR)/gmrail.spice $(NETLIST_DIR)/gmfold.spice \
-	$(NETLIST_DIR)/enbuf.spice $(NETLIST_DIR)/gmarray.spice
+	$(NETLIST_DIR)/enbuf.spice $(NETLIST_DIR)/gmarray.spice $(NETLIST_DIR)/guardring.spice \
+	$(NETLIST_DIR)/shieldline.spice
 
 $(NETLIST_DIR)/gmcell.spice: xschem/gmcell.sch $(NETLIST_RC)
 	@$(call NETLIST_RUN,1)
@@ -66,6 +72,16 @@ $(NETLIST_DIR)/gmarray.spice: xschem/gmarray.sch $(ARRAY_SCH) $(NETLIST_RC)
 	@grep -q '^\.subckt gmarray in_ap ' $@ || \
 		{ echo "netlist: $@ has no .subckt gmarray" >&2; rm -f $@; exit 1; }
 
+$(NETLIST_DIR)/guardring.spice: xschem/guardring.sch xschem/guardring.sym $(NETLIST_RC)
+	@$(call NETLIST_RUN,1)
+	@grep -q '^\.subckt guardring vss$$' $@ || \
+		{ echo "netlist: $@ has no .subckt guardring vss" >&2; rm -f $@; exit 1; }
+
+$(NETLIST_DIR)/shieldline.spice: xschem/shieldline.sch xschem/shieldline.sym $(NETLIST_RC)
+	@$(call NETLIST_RUN,1)
+	@grep -q '^\.subckt shieldline a vss$$' $@ || \
+		{ echo "netlist: $@ has no .subckt shieldline a vss" >&2; rm -f $@; exit 1; }
+
 $(NETLIST_DIR)/tb_gmcell.spice: xschem/tb_gmcell.sch xschem/gmcell.sym xschem/gmcell.sch $(NETLIST_RC)
 	@$(call NETLIST_RUN,0)
 
@@ -81,3 +97,5 @@ schematics:
 	python3 -m eistapcells.xschem gmfold xschem/gmfold.sch
 	python3 -m eistapcells.xschem enbuf xschem/enbuf.sch
 	python3 -m eistapcells.xschem gmarray xschem/gmarray.sch
+	python3 -m eistapcells.xschem guardring xschem/guardring.sch
+	python3 -m eistapcells.xschem shieldline xschem/shieldline.sch

@@ -22,8 +22,8 @@ Every primitive of the plan, and where it stands. A primitive that is not built 
 | gmfold | gmcell_steer folded for the array: the same devices, the series NMOS side by side; the tile gmarray abuts (30.87 x 2.255 um) | drawn, matched and extracted in `signoff run signoff/prims.toml` (docs/gmarray.md) |
 | gmarray | the gmDACs: the four halves' 1,020 gmfold units in rows with a dummy row and column on every side, segments placed common-centroid (eistapcells/placer.py), an enbuf a line and path, one output spine a half; ports in_ap .. in_bn, out_ap .. out_bn, dump_a, dump_b, en_a[18:0], en_b[18:0], vdd, vddg, vss | drawn, matched and extracted in `signoff run signoff/prims.toml`, with a 3-bit size (gmarray_3b); `make centroid-check` reads each segment's centroid back from the GDS (eistapcells/checks/centroid.py); 94.6 um^2 a unit against D3's 90 (own:gmarray:area); benched on the extracted array at seven corners and over mismatch at tt (eistapcells/benches/gmarray_bench.py): segment and bit gm against its own unit, off leakage, input and output capacitance; a half's output capacitance misses D3's 2 % of Ci (own:gmarray:cout) (docs/gmarray.md) |
 | enbuf | local enable buffer with a weak pull-down at its input (EN and ENB at the array) | drawn and benched in `signoff run signoff/prims.toml`: pull-down current, the state of a cut input, edges at seven corners (docs/enbuf.md) |
-| guardring | closed p+ substrate ring, and n-well ring for PMOS rows | not built: own:guardring:cell, own:guardring:xschem (and the ring check: own:ring:check) |
-| shieldline | digital line between grounded shields below and beside | not built: own:shieldline:cell, own:shieldline:xschem |
+| guardring | closed p+ substrate ring round a box (vss), with an n-well ring (vdd) inside for PMOS rows; ports vss (vdd) | drawn at two sizes (guardring, guardring_nw) and round gmarray's tiles; DRC, extraction and LEF pass in `signoff run signoff/prims.toml`, and its LVS stands in signoff/pending as a tool row (a cell without a device); `make ring-check` finds every gm array in the built layouts and fails on one without a closed ring tied to vss (eistapcells/checks/ring.py); the fault no_ring (docs/guardring.md) |
+| shieldline | digital line between grounded shields beside it and a plate below, for a given length and layer; ports a vss | drawn with two coupling structures (shieldline_vic, shieldline_bare); DRC, extraction and LEF pass in `signoff run signoff/prims.toml`, LVS stands in signoff/pending as a tool row; the bench shield gives the extracted coupling to a victim beside the shield per um, against the same line without shields (docs/shieldline.md) |
 | capbank | cap_cmim integration pairs (ping-pong, common-centroid) with a dummy ring | not built: own:capbank:cell, own:capbank:xschem |
 | capswitch | a half's switches: integrate select, readout, differential reset, weak switch to vref | not built: own:capswitch:cell, own:capswitch:xschem |
 | prefilter | first-order input prefilter, rppd into cap_cmim, pole 4..5 MHz | not built: own:prefilter:cell, own:prefilter:xschem |
@@ -83,11 +83,12 @@ and CI print it last. The specification itself is locked:
 
     eistapcells/        magic.py (Tcl writer), tech.py (layers and rules used), kitgeom.py (the kit's
                         generator geometry), xschem.py (schematic writer), cells/ (gmcell,
-                        gmcell_steer, gmrail, gmfold, enbuf, gmarray), placer.py (the arrays'
-                        common-centroid placement), checks/ (centroid: the placement read back
-                        from a GDS), benches/ (signoff's command benches gmcell_op,
-                        unit_toggle, unit_mm, gmrail_bench, enbuf_bench, gmarray_bench, and
-                        command, their shared command line; costbench, the cost of simulating an
+                        gmcell_steer, gmrail, gmfold, enbuf, gmarray, guardring, shieldline),
+                        placer.py (the arrays' common-centroid placement), checks/ (centroid:
+                        the placement read back from a GDS; ring: the guard ring of every gm
+                        array), benches/ (signoff's command benches gmcell_op,
+                        unit_toggle, unit_mm, gmrail_bench, enbuf_bench, gmarray_bench,
+                        shield_bench, and command, their shared command line; costbench, the cost of simulating an
                         extracted cell; the unit study
                         unit_study, the R2 run r2_study and the rail's ripple study gmrail_study);
                         dac.py (the code's decode and timing), coeffs.py (the code), model.py (the
