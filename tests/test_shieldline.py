@@ -42,6 +42,8 @@ def painted(tcl: str) -> dict:
     ({"layer": "metal1"}, ("layer", "metal2, metal3, metal4, metal5")),
     ({"layer": "metal6"}, ("layer", "metal2, metal3, metal4, metal5")),
     ({"bare": True}, ("bare", "victim")),
+    ({"shield_w_um": 0.295}, ("shield_w_um", "0.3..5.0")),
+    ({"shield_w_um": 5.005}, ("shield_w_um", "0.3..5.0")),
     ({"kit": "nokit"}, ("kit", "ihp-sg13g2")),
 ])
 def test_refusals(kwargs, words):
@@ -56,6 +58,8 @@ def test_limits_themselves_pass():
         ShieldLineParams(length_um=length)
     for victim in (0.21, 20.0):
         ShieldLineParams(victim_um=victim, bare=True)
+    for width in (0.3, 5.0):
+        ShieldLineParams(shield_w_um=width)
 
 
 def test_command_refuses_with_status_two(tmp_path, capsys):
@@ -66,8 +70,16 @@ def test_command_refuses_with_status_two(tmp_path, capsys):
 
 # ---- Drawing ---------------------------------------------------------------------------------
 
-def test_default_cell_paints_line_shields_plate_and_vias():
-    tcl = shieldline.layout_script(ShieldLineParams())
+def test_default_shields_are_one_um():
+    p = ShieldLineParams()
+    assert p.shield_w_um == 1.0 and p.shields_um == pytest.approx(2.8)
+    shapes = painted(shieldline.layout_script(p))
+    assert sorted(shapes["metal3"], key=lambda r: r.y0) == [
+        Rect(0, 0, 50, 1.0), Rect(0, 1.3, 50, 1.5), Rect(0, 1.8, 50, 2.8)]
+
+
+def test_narrow_shields_paint_line_shields_plate_and_vias():
+    tcl = shieldline.layout_script(ShieldLineParams(shield_w_um=0.3))
     shapes = painted(tcl)
     assert sorted(shapes["metal3"], key=lambda r: r.y0) == [
         Rect(0, 0, 50, 0.3), Rect(0, 0.6, 50, 0.8), Rect(0, 1.1, 50, 1.4)]
@@ -89,7 +101,8 @@ def test_default_cell_paints_line_shields_plate_and_vias():
 
 
 def test_metal2_line_sits_on_a_metal1_plate():
-    shapes = painted(shieldline.layout_script(ShieldLineParams(layer="metal2", length_um=5)))
+    shapes = painted(shieldline.layout_script(ShieldLineParams(layer="metal2", length_um=5,
+                                                               shield_w_um=0.3)))
     assert set(shapes) == {"metal1", "metal2", "via1"}
     assert len(shapes["via1"]) == 2 * 3
 
@@ -98,8 +111,8 @@ def test_bare_keeps_the_line_and_victim_in_place():
     vic = painted(shieldline.layout_script(ShieldLineParams(victim_um=0.3)))
     bare = painted(shieldline.layout_script(ShieldLineParams(victim_um=0.3, bare=True)))
     assert set(bare) == {"metal3"}
-    assert sorted(bare["metal3"], key=lambda r: r.y0) == [Rect(0, 0.6, 50, 0.8),
-                                                          Rect(0, 1.7, 50, 1.9)]
+    assert sorted(bare["metal3"], key=lambda r: r.y0) == [Rect(0, 1.3, 50, 1.5),
+                                                          Rect(0, 3.1, 50, 3.3)]
     assert set(bare["metal3"]) < set(vic["metal3"])
 
 
@@ -123,12 +136,34 @@ def test_sums_over_pieces_and_ratio():
         pytest.approx(0.35e3 / 25)
 
 
+def field_stub(seen: list, figures=None, error=None):
+    """A stand-in for the 2-D field solve (tests/test_shield_field.py runs the real one)."""
+    def coupling(victim_um):
+        seen.append(victim_um)
+        if error:
+            raise ValueError(error)
+        return {"figures": figures}
+    return coupling
+
+
 def test_zero_shielded_coupling_is_a_figure(capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "shield_zero.spice"))
+    seen = []
+    monkeypatch.setattr(sb.shield_field, "coupling", field_stub(seen, {
+        "field_cpl_af_um": 1.5, "field_cpl_bare_af_um": 30.0, "field_ratio": 0.05}))
     assert sb.main([]) == 0
     figures = parse_figures(capsys.readouterr().out, sb.FIGURES)
     assert figures["cpl_af_um"] == 0 and figures["cpl_ratio"] == 0
     assert figures["cpl_bare_af_um"] == pytest.approx(2.47888e3 / 50)
+    assert figures["field_cpl_af_um"] == 1.5 and figures["field_ratio"] == 0.05
+    assert seen == [0.3]
+
+
+def test_failed_field_solve_fails_the_bench(capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "shield_zero.spice"))
+    monkeypatch.setattr(sb.shield_field, "coupling", field_stub([], error="no stack file"))
+    assert sb.main([]) == 1
+    assert "field solve: no stack file" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("case, words", [
@@ -164,8 +199,10 @@ def test_missing_netlist_fails(tmp_path, capsys, monkeypatch):
 
 def test_bare_coupling_matches_hand_estimate(tmp_path):
     """Magic draws and extracts both structures from their saved .mag files."""
-    for cell, p in (("shieldline_vic", ShieldLineParams(victim_um=0.3)),
-                    ("shieldline_bare", ShieldLineParams(victim_um=0.3, bare=True))):
+    # The point: 0.3 um shields, the line and victim 0.9 um apart
+    for cell, p in (("shieldline_vic", ShieldLineParams(victim_um=0.3, shield_w_um=0.3)),
+                    ("shieldline_bare", ShieldLineParams(victim_um=0.3, bare=True,
+                                                         shield_w_um=0.3))):
         (tmp_path / f"{cell}.tcl").write_text(shieldline.layout_script(p, cell=cell))
     # Magic writes no .subckt for a top cell unless asked, and the reader needs one.
     (tmp_path / "extract.tcl").write_text(
@@ -186,8 +223,8 @@ def test_bare_coupling_matches_hand_estimate(tmp_path):
     # of two thin coplanar strips, eps K(k')/K(k) with k = s / (s + 2 w).
     eps = 8.854e-18 * 4.1
     thickness, width = 0.49, 0.2
-    p = ShieldLineParams(victim_um=0.3)
-    space = p.shields_um + p.victim_um - (shieldline.SHIELD_W + shieldline.SHIELD_GAP + width)
+    p = ShieldLineParams(victim_um=0.3, shield_w_um=0.3)
+    space = p.shields_um + p.victim_um - (p.shield_w_um + shieldline.SHIELD_GAP + width)
     k = space / (space + 2 * width)
     fringe = eps * ellipk(1 - k * k) / ellipk(k * k)
     estimate_af_um = (eps * thickness / space + fringe) * 1e18

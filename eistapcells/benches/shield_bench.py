@@ -7,6 +7,7 @@ import re
 import sys
 from pathlib import Path
 
+from . import shield_field
 from .command import bench_main
 from .gmrail_bench import BenchError
 
@@ -14,7 +15,7 @@ SHIELDED = "shieldline_vic"
 BARE = "shieldline_bare"
 LINE, VICTIM = "a", "victim"
 LENGTH_UM = 50.0
-FIGURES = ("cpl_af_um", "cpl_bare_af_um", "cpl_ratio")
+FIGURES = ("cpl_af_um", "cpl_bare_af_um", "cpl_ratio") + shield_field.FIGURES
 
 _NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?$", re.I)
 _SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
@@ -143,13 +144,23 @@ def main(argv=None) -> int:
         path = args.netlist or os.environ.get("SIGNOFF_NETLIST")
         if not path:
             raise BenchError("no netlist: SIGNOFF_NETLIST is not set and --netlist not given")
-        return measure(read_netlist(path), args.length_um)
+        figures = measure(read_netlist(path), args.length_um)
+        # Magic couples a sidewall only to the shape it faces, so a shield hides the victim
+        # from the extraction; the 2-D field solve of the same cross-section does not.
+        try:
+            figures.update(shield_field.coupling(victim_um=args.victim_um)["figures"])
+        except ValueError as err:
+            raise BenchError(f"field solve: {err}") from None
+        return figures
 
     def options(ap):
         ap.add_argument("--netlist", type=Path,
                         help=f"extracted {SHIELDED} and {BARE} (default $SIGNOFF_NETLIST)")
         ap.add_argument("--length-um", dest="length_um", type=float, default=LENGTH_UM,
                         help="length of both structures")
+        ap.add_argument("--victim-um", dest="victim_um", type=float,
+                        default=shield_field.VICTIM_UM,
+                        help="the victim's spacing beyond the shield in both structures")
 
     return bench_main(argv, "shield_bench", "Coupling of the shielded line to a victim line.",
                       figures_of, (BenchError,), options)

@@ -330,9 +330,14 @@ class Array:
     def x(self, col: int, dx: float = 0.0) -> float:
         return tech.snap(self.ox + col * self.W + dx)
 
+    def mirrored(self, row: int) -> bool:
+        """Rows alternate, the top dummy row mirrored: its vss track, the highest in a tile's
+        frame, then lies between the real rows' enable tracks and the input spines."""
+        return (self.g.rows - 1 - row) % 2 == 0
+
     def y(self, row: int, dy: float = 0.0) -> float:
-        """A tile-frame y in row's tile (mirrored on odd rows)."""
-        flip = row % 2 == 1
+        """A tile-frame y in row's tile."""
+        flip = self.mirrored(row)
         return tech.snap(self.oy + row * self.H + (self.H - dy if flip else dy))
 
     def track(self, row: int, name: str) -> float:
@@ -373,21 +378,30 @@ class Array:
                 self.s.via(n, x, y)
 
     def tiles(self) -> None:
-        self.s.comment("the tiles: gmfold with its vias and stubs, odd rows mirrored")
+        self.s.comment("the tiles: gmfold with its vias and stubs, every other row mirrored")
         for r in range(self.g.rows):
             for c in range(self.g.cols):
                 kind = self.g.kind[r][c]
                 self.s.subcell(f"{self.cell}_t{kind}", f"t_{r}_{c}", self.x(c),
                                tech.snap(self.oy + r * self.H), self.W, self.H,
-                               "v" if r % 2 else "")
+                               "v" if self.mirrored(r) else "")
+
+    def bottom_tracks(self) -> tuple:
+        """The bottom dummy row's free tracks for dump_a, dump_b and vddg, and the free track
+        nearest row 1, tied to vss as a shield, so that no enable track of row 1 runs beside a
+        spine (where the row's vss track is nearer still, the shield is a second one)."""
+        free = sorted(("en_a", "enb_a", "en_b", "enb_b"), key=lambda t: -self.track(0, t))
+        return free[1:], free[0]
 
     def spines(self) -> dict:
-        """Spines (Metal4): net -> y. The inputs on the top dummy row's free tracks; the dumps,
-        vddg and vss on the bottom dummy row's (vss its vss track, run on to the buffers); the
-        outputs and vdd below the array, the outputs farther apart."""
+        """Spines (Metal4): net -> y. The inputs on the top dummy row's free tracks, behind
+        its vss track; the dumps and vddg on the bottom dummy row's, vss on its vss track (run
+        on to the buffers); the outputs and vdd below the array, the outputs farther apart."""
         top, free = self.g.rows - 1, ("en_a", "enb_a", "en_b", "enb_b")
         out = {f"in_{h}": self.track(top, t) for h, t in zip(HALVES, free)}
-        out.update({net: self.track(0, t) for net, t in zip(("dump_a", "dump_b", "vddg"), free)})
+        spines, _ = self.bottom_tracks()
+        out.update({net: self.track(0, t) for net, t in zip(("dump_a", "dump_b", "vddg"),
+                                                              spines)})
         out["vss"] = self.track(0, "vss")
         for k, h in enumerate(HALVES):
             out[f"out_{h}"] = tech.snap(self.oy - SPINE_GAP - k * OUT_PITCH)
@@ -427,8 +441,9 @@ class Array:
         self.s.comment("the vss track of every row, tied to every column's vss line")
         x_lo, x_hi = self.x(0, 0.2), self.x(self.g.cols, -0.2)
         vss_x = [self.x(c, self.tile.tracks["vss"]) for c in range(self.g.cols)]
-        for r in range(self.g.rows):
-            y = self.track(r, "vss")
+        _, shield = self.bottom_tracks()
+        ys = [self.track(r, "vss") for r in range(self.g.rows)] + [self.track(0, shield)]
+        for y in ys:
             self.s.hline("metal4", y, x_lo, x_hi, ext=0.0)
             for x in vss_x:
                 self.s.via(3, x, y)

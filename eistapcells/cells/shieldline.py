@@ -20,14 +20,15 @@ STACK = {"metal2": ("metal1", "via1"),
 
 # Sizes (um), SG13G2 Layout Rules chapter 5
 LINE_W = 0.2            # M2.a .. M5.a
-SHIELD_W = 0.3
+SHIELD_W = 1.0         # default: a 2-D field solve puts 0.3 um shields at 4.7 aF/um to a victim
+#                       0.3 um beyond them on Metal3, 1.0 um ones at 1.6 (shield_field.py)
 SHIELD_GAP = 0.3        # line to shield, over M2.b .. M5.b (0.21)
 VIA = 0.2               # Magic's via region: a 0.19 cut with 0.005 each side (V1.a .. V4.a)
 VIA_PITCH = 2.0
 VIA_END = 0.1           # via region to the shield's end, over the 0.05 endcap (V1.c1 .. V4.c1)
 LABEL = 0.2
 
-LIMITS = {"length_um": (5.0, 2000.0), "victim_um": (0.21, 20.0)}
+LIMITS = {"length_um": (5.0, 2000.0), "victim_um": (0.21, 20.0), "shield_w_um": (0.3, 5.0)}
 
 
 def _r(x0, y0, x1, y1) -> Rect:
@@ -42,6 +43,7 @@ class ShieldLineParams:
     layer: str = "metal3"
     victim_um: float | None = None
     bare: bool = False
+    shield_w_um: float = SHIELD_W
     kit: str = tech.KIT
 
     def __post_init__(self):
@@ -63,7 +65,7 @@ class ShieldLineParams:
     @property
     def shields_um(self) -> float:
         """Width of the shields and their plate, from y = 0."""
-        return tech.snap(2 * SHIELD_W + 2 * SHIELD_GAP + LINE_W)
+        return tech.snap(2 * self.shield_w_um + 2 * SHIELD_GAP + LINE_W)
 
     @property
     def height_um(self) -> float:
@@ -89,6 +91,7 @@ def check_params(p) -> None:
     if p.layer not in STACK:
         raise ValueError(f"layer: {p.layer!r} is not one of {', '.join(STACK)}")
     _length("length_um", p.length_um, *LIMITS["length_um"])
+    _length("shield_w_um", p.shield_w_um, *LIMITS["shield_w_um"])
     if p.victim_um is not None:
         _length("victim_um", p.victim_um, *LIMITS["victim_um"])
     if not isinstance(p.bare, bool):
@@ -107,7 +110,7 @@ def via_xs(length_um: float) -> list:
 def draw(s: Script, p: ShieldLineParams) -> dict:
     """Paint the structure from the origin, the line along x; returns {port: [label Rect]}."""
     length, layer = p.length_um, p.layer
-    line_y = SHIELD_W + SHIELD_GAP
+    line_y = p.shield_w_um + SHIELD_GAP
     line = _r(0, line_y, length, line_y + LINE_W)
     labels = {"a": [_r(0, line.y0, LABEL, line.y1), _r(length - LABEL, line.y0, length, line.y1)]}
 
@@ -116,15 +119,15 @@ def draw(s: Script, p: ShieldLineParams) -> dict:
 
     if not p.bare:
         s.comment("shields, plate and their vias")
-        lower = _r(0, 0, length, SHIELD_W)
-        upper = _r(0, p.shields_um - SHIELD_W, length, p.shields_um)
+        lower = _r(0, 0, length, p.shield_w_um)
+        upper = _r(0, p.shields_um - p.shield_w_um, length, p.shields_um)
         s.paint(p.plate_layer, _r(0, 0, length, p.shields_um))
         for shield in (lower, upper):
             s.paint(layer, shield)
-            y0 = shield.y0 + (SHIELD_W - VIA) / 2
+            y0 = shield.y0 + (p.shield_w_um - VIA) / 2
             for x in via_xs(length):
                 s.paint(p.via_layer, _r(x, y0, x + VIA, y0 + VIA))
-        labels["vss"] = [_r(0, lower.y0, SHIELD_W, lower.y1)]
+        labels["vss"] = [_r(0, lower.y0, LABEL, lower.y1)]
 
     if p.victim_um is not None:
         s.comment("victim")
@@ -167,6 +170,8 @@ def options_text(p: ShieldLineParams) -> str:
         words.append(f"--victim-um {p.victim_um:g}")
     if p.bare:
         words.append("--bare")
+    if p.shield_w_um != d.shield_w_um:
+        words.append(f"--shield-w-um {p.shield_w_um:g}")
     return "".join(" " + w for w in words)
 
 
@@ -185,11 +190,14 @@ def add_arguments(ap: argparse.ArgumentParser) -> None:
                     help="a victim line this far beyond a shield's outer edge")
     ap.add_argument("--bare", action="store_true",
                     help="no shields and no plate (needs --victim-um)")
+    ap.add_argument("--shield-w-um", dest="shield_w_um", type=float, default=d.shield_w_um,
+                    help="width of each side shield")
     ap.add_argument("--kit", default=d.kit)
 
 
 def from_arguments(args) -> ShieldLineParams:
-    return ShieldLineParams(args.length_um, args.layer, args.victim_um, args.bare, args.kit)
+    return ShieldLineParams(args.length_um, args.layer, args.victim_um, args.bare,
+                            args.shield_w_um, args.kit)
 
 
 def main(argv=None) -> int:
