@@ -20,7 +20,7 @@ Every primitive of the plan, and where it stands. A primitive that is not built 
 | gmcell_steer | the always-biased gm unit that steers its current between the integration node (out) and a dump node (architecture D2's fallback); ports in out dump en enb vddg vss; the unit the block uses (docs/unit-study.md) | drawn and signed off in `signoff run signoff/prims.toml`: op figures, toggle charge and mismatch at seven corners (docs/gmcell_steer.md) |
 | gmrail | the gm rail: constant-gm replica regulator that makes VDDG (architecture D1): a two-stage replica of gmcell_steer units loaded by rppd, an error amplifier, a PMOS pass device, a start-up circuit on its own pin (vdd_su), and vref; ports vdd vss vddg vsen vref vdd_su | drawn and benched in `signoff run signoff/prims.toml` with the block's 1020 steered units as its load: gm on the real rail, ripple, loop phase margin, ringing, start-up and current at seven corners (docs/gmrail.md) |
 | gmfold | gmcell_steer folded for the array: the same devices, the series NMOS side by side; the tile gmarray abuts (30.87 x 2.255 um) | drawn, matched and extracted in `signoff run signoff/prims.toml` (docs/gmarray.md) |
-| gmarray | the gmDACs: the four halves' 1,020 gmfold units in rows with a dummy row and column on every side, segments placed common-centroid (eistapcells/placer.py), an enbuf a line and path, one output spine a half; ports in_ap .. in_bn, out_ap .. out_bn, dump_a, dump_b, en_a[18:0], en_b[18:0], vdd, vddg, vss | drawn, matched and extracted in `signoff run signoff/prims.toml`, with a 3-bit size (gmarray_3b); `make centroid-check` reads each segment's centroid back from the GDS (eistapcells/checks/centroid.py); 94.6 um^2 a unit against D3's 90 (own:gmarray:area); benched on the extracted array at seven corners and over mismatch at tt (eistapcells/benches/gmarray_bench.py): segment and bit gm against its own unit, off leakage, input and output capacitance; a half's output capacitance misses D3's 2 % of Ci (own:gmarray:cout) (docs/gmarray.md) |
+| gmarray | the gmDACs: the four halves' 1,020 gmfold units in rows with a dummy row and column on every side, segments placed common-centroid (eistapcells/placer.py), an enbuf a line and path, one output spine a half; ports in_ap .. in_bn, out_ap .. out_bn, dump_a, dump_b, en_a[18:0], en_b[18:0], vdd, vddg, vss | drawn, matched and extracted in `signoff run signoff/prims.toml`, with a 3-bit size (gmarray_3b); `make centroid-check` reads each segment's centroid back from the GDS (eistapcells/checks/centroid.py); 95.9 um^2 a unit against D3's 90 (own:gmarray:area), in a closed guard ring (guardring); benched on the extracted array at seven corners and over mismatch at tt (eistapcells/benches/gmarray_bench.py): segment and bit gm against its own unit, off leakage, input and output capacitance; a half's output capacitance misses D3's 2 % of Ci (own:gmarray:cout) (docs/gmarray.md) |
 | enbuf | local enable buffer with a weak pull-down at its input (EN and ENB at the array) | drawn and benched in `signoff run signoff/prims.toml`: pull-down current, the state of a cut input, edges at seven corners (docs/enbuf.md) |
 | guardring | closed p+ substrate ring round a box (vss), with an n-well ring (vdd) inside for PMOS rows; ports vss (vdd) | drawn at two sizes (guardring, guardring_nw) and round gmarray's tiles; DRC, extraction and LEF pass in `signoff run signoff/prims.toml`, and its LVS stands in signoff/pending as a tool row (a cell without a device); `make ring-check` finds every gm array in the built layouts and fails on one without a closed ring tied to vss (eistapcells/checks/ring.py); the fault no_ring (docs/guardring.md) |
 | shieldline | digital line between grounded shields beside it and a plate below, for a given length and layer; ports a vss | drawn with two coupling structures (shieldline_vic, shieldline_bare); DRC, extraction and LEF pass in `signoff run signoff/prims.toml`, LVS stands in signoff/pending as a tool row; the bench shield gives the extracted coupling to a victim beside the shield per um, against the same line without shields (docs/shieldline.md) |

@@ -85,7 +85,8 @@ halves_left_8bit). The limit is the issue's one pitch.
 
 (The pictures are made by `make png` from the layouts of `make layout`.)
 
-Tiles: 18 columns x 67 rows of gmfold (the dummy ring included), odd rows mirrored. Per column,
+Tiles: 18 columns x 67 rows of gmfold (the dummy ring included), every other row mirrored so
+that the top dummy row is (in the 8-bit array rows 0, 2 .. 66). Per column,
 Metal3 lines run the full height over the tracks of in, out, dump, vddg and vss, with a Via2 on
 each unit's pad. Per row, Metal4 carries five tracks: EN and ENB of the row's line for path A,
 the same for path B, and vss; each unit reaches its two tracks by Metal3 stubs from its en and enb
@@ -101,22 +102,36 @@ vss on the bottom dummy row's; the four outputs below the array, 1.2 um apart, a
 The outputs leave on one edge (R10) and meet the inputs only where a column's out line crosses the
 in strips of its units.
 
+The top dummy row is mirrored so that its vss track, the highest in a tile's frame, lies between
+the last real row's enable tracks and the four input spines. With the other parity, the input
+spine in_ap faced the en_a track of the top real row 0.575 um away along the array's width, and
+signoff's extraction of the layout of commit b010207 gave 65.9 fF between en_a_0 and in_ap; in
+the signoff run of edd8fce it gives none, and in_ap and in_an each carry 108.1 fF to the EN
+lines and 95.8 fF to the ENB lines, which cross their column lines at right angles. In the bottom dummy row the free track nearest row 1 is tied to vss as a
+shield, and dump_a, dump_b and vddg take the other three.
+
+A guard ring (guardring, docs/guardring.md) goes round the tiles 0.6 um from their edge and is
+tied to the vss spine where that crosses the ring's sides. The jog lanes start 1.6 um from the
+array's edge and the output spines 1.6 um below it, both clear of the ring.
+
 ## Area
 
 | part | um | um^2 | a unit |
 |---|---|---|---|
-| the whole array (signoff's box) | 609.68 x 158.29 | 96,503 | **94.6** |
+| the whole array (signoff's box) | 610.88 x 160.13 | 97,817 | **95.9** |
 | gmfold tiles, dummy ring included (18 x 67) | 555.66 x 151.09 | 83,952 | 82.3 |
 | of which dummies (186 tiles) | | 12,948 | 12.7 |
-| buffers, jog lanes and their power, both sides | 2 x 27.01 x 158.29 | 8,551 | 8.4 |
-| output and vdd spines below the array, edges | 555.66 x 7.20 | 4,001 | 3.9 |
+| buffers, jog lanes and their power, both sides | 2 x 27.61 x 160.13 | 8,842 | 8.7 |
+| guard ring, output and vdd spines below the array, edges | 555.66 x 9.04 | 5,023 | 4.9 |
 
-Measured on the GDS that `make layout` built in that CI run of commit 652f20b (its boundary,
-189/4; signoff's figure gmarray.area_um2 in the same run: 96,503 um^2). The issue's figure, a half's bounding box over 255: the halves are
-interleaved, so a half's share is a quarter of the array, 24,126 um^2 / 255 = **94.6 um^2 a unit,
-over D3's 90** (signoff/pending own:gmarray:area). The unit alone is 69.6 um^2; the dummy ring and the 20
-spare slots add 18% (82.3), so 90 leaves 7.7 um^2 a unit for buffers, spines and edges, where
-they take 12.3. What
+Measured on the GDS that `make layout` built at commit edd8fce (its boundary, 189/4; signoff's
+figure gmarray.area_um2 in the signoff run of that commit: 97,817 um^2). The issue's figure, a
+half's bounding box over 255: the halves are interleaved, so a half's share is a quarter of the
+array, 24,454 um^2 / 255 = **95.9 um^2 a unit, over D3's 90** (signoff/pending
+own:gmarray:area). The guard ring and the room it needs added 1,314 um^2 (1.3 um^2 a unit) to
+the 96,503 um^2 of the array without it. The unit alone is 69.6 um^2; the dummy ring and the 20
+spare slots add 18% (82.3), so 90 leaves 7.7 um^2 a unit for buffers, spines, ring and edges,
+where they take 13.6. What
 would close it, not done: the buffers in two rows under the array instead of columns beside it
 (about 4,000 um^2 back by the layout's dimensions), or a narrower buffer (its 21.6 um is the
 pull-down's diode chain and the inverters' fingers side by side).

@@ -10,6 +10,8 @@ because Magic generates the cuts of two strips that meet in a corner too close t
 substrate ring, for boxes that hold PMOS rows. The n-well ring keeps NW.f (0.24 um) plus 0.06 um
 to the substrate ring.
 
+![guardring_nw](guardring_nw.png)
+
 The ports are listed in the following table.
 
 | port | layer | function |
@@ -32,6 +34,8 @@ ring cell carries its own vss label. The jog lanes of the enable buffers moved o
 from the array's edge and the output spines down to 1.6 um below it, so that no output spine runs
 over the ring's Metal1. The tiles' own substrate ties stay.
 
+![the ring at gmarray's lower-left corner](gmarray_corner.png)
+
 ## 3. Ring check
 `make ring-check` runs `eistapcells/checks/ring.py` over every built layout that holds a gm array
 (gmarray and gmarray_3b). It finds each gm array as a cell that places tiles of gmfold, takes the
@@ -43,7 +47,9 @@ that names it. A layout with no gm array fails.
 
 The locked fault no_ring (`tests/faults/no_ring.patch`) deletes the ring round gmarray in a copy
 of the project. `make layout` redraws gmarray there, and `make ring-check` must then fail on it
-while gmarray_3b keeps its ring.
+while gmarray_3b keeps its ring. In `signoff run signoff/afir.toml` on commit edd8fce the fault
+item passed: the check passed on the clean copy, and on the patched one it exited with status 2
+and printed "without a closed ring" for gmarray.
 
 ## 4. Sign-off
 Both sizes of the following table are cells of `signoff/prims.toml`.
@@ -53,7 +59,8 @@ Both sizes of the following table are cells of `signoff/prims.toml`.
 | guardring | 20 x 10 um | substrate ring | 22.08 x 12.08 um |
 | guardring_nw | 30 x 12 um | n-well ring and substrate ring | 35.88 x 17.88 um |
 
-DRC, extraction (capacitance only) and the LEF pass in signoff. The ring holds no device, so
+DRC, extraction (capacitance only) and the LEF pass in `signoff run signoff/prims.toml` on commit
+edd8fce, as do gmarray's DRC and LVS with the ring. The ring holds no device, so
 signoff's LVS refuses its schematic ("the schematic holds no device") and the kit's KLayout LVS
 reports a mismatch on an empty netlist. Both items stand in signoff/pending as tool rows. In their
 place, tests/test_guardring.py extracts both rings with Magic and requires no device and vss and
