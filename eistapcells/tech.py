@@ -1,9 +1,15 @@
+# ----------------------------------------------------------------------------
+# tech.py  Layers and rules of IHP SG13G2 that the generators use
+# ----------------------------------------------------------------------------
 """The layers and rules of IHP SG13G2 that the generators use, and nothing more.
 
 Rule names and values are those of the kit's *SG13G2 Layout Rules* (Rev. 0.4, in the kit's
 libs.doc), chapter 5 (physical layer design rules), as they also stand in the kit's Magic DRC
 deck. Values are in um (areas in um^2).
 """
+
+import math
+import numbers
 
 KIT = "ihp-sg13g2"
 
@@ -43,3 +49,14 @@ def on_grid(value_um: float) -> bool:
 def snap(value_um: float) -> float:
     """Round a coordinate to the manufacturing grid."""
     return round(round(value_um / GRID_UM) * GRID_UM, 4)
+
+
+def check_length(name: str, value, lo: float, hi: float) -> None:
+    """Refuse a length (um) that is no finite number, lies outside lo..hi or is off the grid;
+    the message names the parameter and the limit."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ValueError(f"{name}: {value!r} is not a finite number")
+    if not lo <= value <= hi:
+        raise ValueError(f"{name}: {value} um is outside {lo}..{hi} um")
+    if not on_grid(value):
+        raise ValueError(f"{name}: {value} um is off the {GRID_UM} um manufacturing grid")

@@ -12,8 +12,9 @@ and one output spine a half (architecture, sections 1 and 4; D3; design review R
     Metal4 rows: EN and ENB of the row's line for path A and for path B, and a vss track
     Metal5 trunks over the dummy columns join the rows of one line: path A left, path B right
     enbuf: path A's buffers left of the array, path B's right, each near one of its rows
-    spines (Metal4): the inputs on the top dummy row's free tracks, dump, vddg and vss on the
-    bottom dummy row's; the outputs (one a half, on one edge) and vdd below the array
+    spines (Metal4): the inputs on the top dummy row's free tracks, behind its vss track (the
+    top dummy row is mirrored); dump, vddg and vss on the bottom dummy row's, whose free track
+    nearest row 1 is a vss shield; the outputs (one a half, on one edge) and vdd below the array
     guard ring: a guardring cell round the tiles, 0.6 um off their edge, tied to the vss spine
     where it crosses the ring's left and right sides
 

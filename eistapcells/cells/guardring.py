@@ -2,8 +2,6 @@
 # guardring.py  Closed substrate ring round a box, optional n-well ring
 # ----------------------------------------------------------------------------
 import argparse
-import numbers
-import math
 import sys
 from dataclasses import dataclass
 
@@ -73,13 +71,7 @@ def check_params(p) -> None:
     if p.kit != tech.KIT:
         raise ValueError(f"kit: {p.kit!r} is not supported; only {tech.KIT} is")
     for name, (lo, hi) in LIMITS.items():
-        v = getattr(p, name)
-        if isinstance(v, bool) or not isinstance(v, numbers.Real) or not math.isfinite(v):
-            raise ValueError(f"{name}: {v!r} is not a finite number")
-        if not lo <= v <= hi:
-            raise ValueError(f"{name}: {v} um is outside {lo}..{hi} um")
-        if not tech.on_grid(v):
-            raise ValueError(f"{name}: {v} um is off the {tech.GRID_UM} um manufacturing grid")
+        tech.check_length(name, getattr(p, name), lo, hi)
     if not isinstance(p.nwell, bool):
         raise ValueError(f"nwell: {p.nwell!r} must be true or false")
 

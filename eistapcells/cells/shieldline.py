@@ -2,8 +2,6 @@
 # shieldline.py  Digital line between grounded shields over a plate
 # ----------------------------------------------------------------------------
 import argparse
-import math
-import numbers
 import sys
 from dataclasses import dataclass
 
@@ -74,15 +72,6 @@ class ShieldLineParams:
         return tech.snap(self.shields_um + self.victim_um + LINE_W)
 
 
-def _length(name: str, value, lo: float, hi: float) -> None:
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-        raise ValueError(f"{name}: {value!r} is not a finite number")
-    if not lo <= value <= hi:
-        raise ValueError(f"{name}: {value} um is outside {lo}..{hi} um")
-    if not tech.on_grid(value):
-        raise ValueError(f"{name}: {value} um is off the {tech.GRID_UM} um manufacturing grid")
-
-
 def check_params(p) -> None:
     """Refuse another kit, a layer without its plate below, a length or victim spacing that is
     no number, out of its range or off the grid, and a bare line without a victim."""
@@ -90,10 +79,10 @@ def check_params(p) -> None:
         raise ValueError(f"kit: {p.kit!r} is not supported; only {tech.KIT} is")
     if p.layer not in STACK:
         raise ValueError(f"layer: {p.layer!r} is not one of {', '.join(STACK)}")
-    _length("length_um", p.length_um, *LIMITS["length_um"])
-    _length("shield_w_um", p.shield_w_um, *LIMITS["shield_w_um"])
+    tech.check_length("length_um", p.length_um, *LIMITS["length_um"])
+    tech.check_length("shield_w_um", p.shield_w_um, *LIMITS["shield_w_um"])
     if p.victim_um is not None:
-        _length("victim_um", p.victim_um, *LIMITS["victim_um"])
+        tech.check_length("victim_um", p.victim_um, *LIMITS["victim_um"])
     if not isinstance(p.bare, bool):
         raise ValueError(f"bare: {p.bare!r} must be true or false")
     if p.bare and p.victim_um is None:
