@@ -295,7 +295,7 @@ def structure(p: ShieldLineParams, stack: Stack, grid_um: float = GRID_UM,
     bounds = {far: maxwell(conductors, stack, grid_um, margin_um, far) for far in FAR}
     # A grounded box takes flux that the open structure would send to the victim, and a box
     # without flux returns it, by close to the same amount. Their mean moves by 0.5% from a
-    # 6 um margin to 8 um, where either alone is still several percent off.
+    # 6 um margin to 8 um, where either alone is still 8 to 17% off.
     return [c.name for c in conductors], sum(bounds.values()) / len(bounds), bounds
 
 
