@@ -44,7 +44,8 @@ Magic couples a sidewall only to the shape that it faces, so a shield hides the 
 extraction and its figure for the shielded line is nothing. The field solve has no such blind
 spot. It takes the heights and permittivities of the kit's stack (sg13g2_typ.itf, read at run
 time), grounds the substrate at the bottom of the field oxide, and averages a grounded and an open
-far boundary 6 um out, which move the result by 0.5% between 6 and 8 um. With 0.3 um shields it
+far boundary 6 um out, which move the result by 0.5% between 6 and 8 um. Alone, the grounded box
+gives 1.39 aF/um and the open one 1.95, both under the limit. With 0.3 um shields it
 gave 4.7 aF/um, over the limit, so the shields are 1.0 um wide. Halving its 0.02 um grid moves the
 shielded figure by 0.2%.
 
