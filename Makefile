@@ -81,29 +81,22 @@ layout:
 	@set -e; $(foreach c,$(PRIMS),$(call LAYOUT_RUN,$(c),$(c),);)
 
 # The other sizes: layout, and the schematic of the same sizes netlisted by xschem.
+# SIZE_RUN(generator, cells): each cell drawn and written with its own _ARGS.
+SIZE_RUN = $(foreach c,$(2),$(call LAYOUT_RUN,$(c),$(1),$($(c)_ARGS)); \
+	  $(PY) -m eistapcells.xschem $(1) build/xschem/$(c).sch $($(c)_ARGS);)
+ALL_SIZES := $(GMCELL_SIZES) $(ARRAY_SIZES) $(RING_SIZES) $(SHIELD_SIZES)
 sizes:
-	@set -e; mkdir -p build/xschem; $(foreach c,$(GMCELL_SIZES),$(call LAYOUT_RUN,$(c),gmcell,$($(c)_ARGS)); \
-	  $(PY) -m eistapcells.xschem gmcell build/xschem/$(c).sch $($(c)_ARGS);)
-	@set -e; $(foreach c,$(ARRAY_SIZES),$(call LAYOUT_RUN,$(c),gmarray,$($(c)_ARGS)); \
-	  $(PY) -m eistapcells.xschem gmarray build/xschem/$(c).sch $($(c)_ARGS);)
-	@set -e; $(foreach c,$(RING_SIZES),$(call LAYOUT_RUN,$(c),guardring,$($(c)_ARGS)); \
-	  $(PY) -m eistapcells.xschem guardring build/xschem/$(c).sch $($(c)_ARGS);)
-	@set -e; $(foreach c,$(SHIELD_SIZES),$(call LAYOUT_RUN,$(c),shieldline,$($(c)_ARGS)); \
-	  $(PY) -m eistapcells.xschem shieldline build/xschem/$(c).sch $($(c)_ARGS);)
-	@$(MAKE) --no-print-directory $(GMCELL_SIZES:%=build/netlist/%.spice) \
-	  $(ARRAY_SIZES:%=build/netlist/%.spice) $(RING_SIZES:%=build/netlist/%.spice) \
-	  $(SHIELD_SIZES:%=build/netlist/%.spice)
+	@set -e; mkdir -p build/xschem; $(call SIZE_RUN,gmcell,$(GMCELL_SIZES))
+	@set -e; $(call SIZE_RUN,gmarray,$(ARRAY_SIZES))
+	@set -e; $(call SIZE_RUN,guardring,$(RING_SIZES))
+	@set -e; $(call SIZE_RUN,shieldline,$(SHIELD_SIZES))
+	@$(MAKE) --no-print-directory $(ALL_SIZES:%=build/netlist/%.spice)
 
+# The arrays' netlists also hang on their subcells' views.
 build/netlist/gmarray_%.spice: build/xschem/gmarray_%.sch $(ARRAY_SCH) $(NETLIST_RC)
 	@$(call NETLIST_RUN,1)
 
-build/netlist/gmcell_%.spice: build/xschem/gmcell_%.sch $(NETLIST_RC)
-	@$(call NETLIST_RUN,1)
-
-build/netlist/guardring_%.spice: build/xschem/guardring_%.sch $(NETLIST_RC)
-	@$(call NETLIST_RUN,1)
-
-build/netlist/shieldline_%.spice: build/xschem/shieldline_%.sch $(NETLIST_RC)
+build/netlist/%.spice: build/xschem/%.sch $(NETLIST_RC)
 	@$(call NETLIST_RUN,1)
 
 # Copies the LEF abstracts just built over the committed ones (signoff's [[rebuilt]] compares them).
