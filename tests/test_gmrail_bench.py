@@ -410,3 +410,25 @@ def test_loop_tries_the_next_solver_only_while_kcl_breaks(tmp_path, monkeypatch)
         g.run_loop("h", rail, rail, 298, 0.36, 0.8, tmp_path)
     with pytest.raises(g.BenchError, match="unknown solver"):
         g.loop_deck("h", rail, rail, 298, 0.36, 0.8, ".options gear")
+
+
+def test_loop_deck_holds_the_reference_current(tmp_path):
+    rail = tmp_path / "rail.spice"
+    rail.write_text(".subckt gmcell_steer in out dump en enb vddg vss\n.ends\n")
+    deck = g.loop_deck("h", rail, rail, 298, 0.36, 0.8, irt_a=3.86e-9)
+    assert "abs(i(vrt)) / 3.86e-09 - 1" in deck and "breaks KCL: RTB" in deck
+    assert "RTB does not carry" not in g.loop_deck("h", rail, rail, 298, 0.36, 0.8)
+    for bad in (0.0, -1e-9, float("nan")):
+        with pytest.raises(g.BenchError, match="reference current"):
+            g.loop_deck("h", rail, rail, 298, 0.36, 0.8, irt_a=bad)
+
+
+def test_reference_current_against_hand_calculation(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(corner_header("tt"))
+    log = run(g.reference_deck(header), tmp_path, "reference")
+    irt_na = float(log.split("irt_na = ")[1].split()[0])
+    # rppd_ohm of the kit's symbol for w 0.5 um, l 4688.37 um: 70e-6/w + 260 l/w
+    w, l = 0.5e-6 + 6e-9, 4688.37e-6
+    hand_ohm = 70e-6 / 0.5e-6 + 260 * l / w
+    assert irt_na == pytest.approx(0.01 / hand_ohm * 1e9, rel=0.02)

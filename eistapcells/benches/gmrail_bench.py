@@ -290,10 +290,11 @@ LOOP_SOLVERS = ("", ".options klu")
 
 
 def loop_deck(header, rail, unit, non: int, vbias_v: float, vddg0_v: float,
-              solver: str = "") -> str:
+              solver: str = "", irt_a: float | None = None) -> str:
     """The .op starts from where the start-up run ended (vddg0_v, vbias_v): from a start with no
     guess, ngspice's gmin and source stepping failed at ss_cold on a clean clone and its
-    transient fallback ended at a point that breaks KCL. solver: a line of LOOP_SOLVERS."""
+    transient fallback ended at a point that breaks KCL. solver: a line of LOOP_SOLVERS.
+    irt_a: the reference rppd's current in a deck of its own, which the .op must reproduce."""
     if solver not in LOOP_SOLVERS:
         raise BenchError(f"unknown solver line {solver!r}")
     if not (isinstance(vddg0_v, float) and 0 < vddg0_v < 1.5):
@@ -334,7 +335,7 @@ print vddg_v gm_us gm_err_pct irail_ua istart_na iunit_na
 if irail_ua <= 0
   echo Error: the .op breaks KCL: the rail's own current is not positive
 end
-ac dec 40 10 100meg
+{_reference_check(irt_a)}ac dec 40 10 100meg
 let tv = -v(vddg) / v(vsen)
 wrdata loop_v.txt tv
 alter vinj ac = 0
@@ -344,6 +345,40 @@ let ti = -(1 + i(vinj)) / i(vinj)
 wrdata loop_i.txt ti
 .endc
 .end
+"""
+
+
+# A point that broke KCL with a positive rail current was seen too (ss_cold, one extraction's
+# net naming): RTB, alone on its source, carried 2.2 times its current, so the deck compares
+# RTB's current with the same resistor simulated alone
+IRT_TOL = 1e-3
+
+
+def reference_deck(header) -> str:
+    """RTB alone across its 2 DV_V: the current the loop deck's .op must give it."""
+    return f"""gmrail reference: RTB alone
+.include {Path(header).resolve()}
+VRT nrt 0 {2 * DV_V:g}
+XRTB nrt 0 0 rppd w=0.5e-6 l=4688.37e-6 m=1 b=0
+.control
+set num_threads=1
+op
+let irt_na = abs(i(vrt)) * 1e9
+print irt_na
+.endc
+.end
+"""
+
+
+def _reference_check(irt_a: float | None) -> str:
+    if irt_a is None:
+        return ""
+    if not (isinstance(irt_a, float) and math.isfinite(irt_a) and irt_a > 0):
+        raise BenchError(f"the reference current {irt_a!r} A is not a current")
+    return f"""let irt_err = abs(abs(i(vrt)) / {irt_a:.9g} - 1)
+if irt_err > {IRT_TOL:g}
+  echo Error: the .op breaks KCL: RTB does not carry its own current
+end
 """
 
 
@@ -440,10 +475,12 @@ def measure(header: Path, rail: Path, unit: Path, folder: Path, vdd_v: float) ->
         waves[name] = read_wave(d / "startup.txt", 2)
     vbias_v = float(waves["fast"][2][-1])
     vddg0_v = float(waves["fast"][1][-1])
+    irt_a = parse_figures(run(reference_deck(header), folder / "reference", "reference"),
+                          ("irt_na",))["irt_na"] * 1e-9
     loops, pms, ugfs = {}, [], []
     for name, non in (("lo", least), ("hi", most)):
         d = folder / f"loop_{name}"
-        log = run_loop(header, rail, unit, non, vbias_v, vddg0_v, d)
+        log = run_loop(header, rail, unit, non, vbias_v, vddg0_v, d, irt_a)
         loops[name] = parse_figures(log, LOOP_FIGURES)
         f, tv, ti = read_loop(d)
         crossings = phase_margins(f, loop_gain(tv, ti))
@@ -467,15 +504,16 @@ def measure(header: Path, rail: Path, unit: Path, folder: Path, vdd_v: float) ->
     return summarize(loops, pms, ugfs, su, rip, ring_pct(t, v, STEP_AT_S))
 
 
-def run_loop(header, rail, unit, non: int, vbias_v: float, vddg0_v: float, folder: Path) -> str:
+def run_loop(header, rail, unit, non: int, vbias_v: float, vddg0_v: float, folder: Path,
+             irt_a: float | None = None) -> str:
     """The loop deck with each solver of LOOP_SOLVERS in turn until its .op keeps KCL; any other
     error, or the last solver's, stops the bench. The start-up rows hold the .op it keeps to
     account (su_fast_pct, su_slow_pct compare it with the start-up's end)."""
     for n, solver in enumerate(LOOP_SOLVERS):
         try:
             # the deck checks its .op itself, so a singular first Newton step may pass
-            return run(loop_deck(header, rail, unit, non, vbias_v, vddg0_v, solver), folder,
-                       "loop", tolerate=(SINGULAR_FIRST_STEP,))
+            return run(loop_deck(header, rail, unit, non, vbias_v, vddg0_v, solver, irt_a),
+                       folder, "loop", tolerate=(SINGULAR_FIRST_STEP,))
         except SimulationError as err:
             if "breaks KCL" not in str(err) or n == len(LOOP_SOLVERS) - 1:
                 raise

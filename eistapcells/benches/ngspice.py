@@ -60,8 +60,9 @@ def corner_header(corner: str) -> str:
 
 
 # The first plain Newton step of an .op may stop at a singular matrix, after which ngspice goes on
-# to gmin stepping; a deck that checks its own .op another way may let this one line pass.
-SINGULAR_FIRST_STEP = re.compile(r"^\s*Warning: singular matrix:\s+check nodes? \S+", re.IGNORECASE)
+# to gmin stepping; a deck that checks its own .op another way may let this one line pass. It
+# may follow another message on the same line, where ngspice's and a model's output interleave.
+SINGULAR_FIRST_STEP = re.compile(r"Warning: singular matrix:\s+check nodes? \S+", re.IGNORECASE)
 
 
 def run(deck_text: str, run_dir: Path, name: str, timeout_s: float = 1800,
