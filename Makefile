@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 #   make            every layout and view into build/ (the main job)
 #   make layout     the generators' Tcl, then Magic headless with the kit's magicrc
+#   make layout-CELL  one primitive at its default size
 #   make netlist    xschem netlists (mk/netlist.mk)
 #   make klvs       the kit's KLayout LVS (run_lvs.py --run_mode=deep) on each primitive
 #   make centroid-check  the centroid check of every gm array, read from its drawn layout
@@ -30,9 +31,12 @@ KPY := PYTHONPATH=$(CURDIR) $(KLAYOUT_PYTHON)
 # enbuf: the local enable buffer with a weak pull-down at its input (design review R5).
 # gmarray: the four gmDAC halves with dummies, buffers, spines and guard ring (section 4).
 # guardring: closed substrate ring round a box. shieldline: a line between grounded shields.
-PRIMS := gmcell gmcell_steer gmrail gmfold enbuf gmarray guardring shieldline
+# capbank: the eight integration caps, ping-pong pairs interleaved, in a ring of dummy caps.
+# capswitch: a half's integrate, readout and reset switches. prefilter: one side's rppd and cap.
+PRIMS := gmcell gmcell_steer gmrail gmfold enbuf gmarray guardring shieldline capbank capswitch \
+	prefilter
 # The primitives whose benches fill a datasheet (docs/CELL_figures.md).
-DATASHEETS := gmcell gmcell_steer gmrail enbuf gmarray
+DATASHEETS := gmcell gmcell_steer gmrail enbuf gmarray capbank
 # Other sizes of the gm unit, drawn by the same generator and signed off for DRC, LVS and
 # extraction (signoff/prims.toml), so that the generator holds beyond its default size.
 GMCELL_SIZES := gmcell_n1 gmcell_n3 gmcell_wide
@@ -51,6 +55,12 @@ guardring_nw_ARGS := --nwell --box-w-um 30 --box-h-um 12
 SHIELD_SIZES := shieldline_vic shieldline_bare
 shieldline_vic_ARGS := --victim-um 0.3
 shieldline_bare_ARGS := --victim-um 0.3 --bare
+# The bank, switch cell and prefilter at other sizes.
+CAP_SIZES := capbank_4u capswitch_wide prefilter_small
+capbank_4u_ARGS := --units 4 --unit-um 10
+capswitch_wide_ARGS := --int-wn-um 8 --int-wp-um 16 --rd-wn-um 8 --rd-wp-um 16 --rst-wn-um 8 \
+	--weak-wn-um 0.6
+prefilter_small_ARGS := --r-l-um 20 --nx 2 --ny 1 --unit-um 10
 # The arrays' bit counts, for the centroid check.
 gmarray_BITS := --therm-bits 4 --bin-bits 4
 gmarray_3b_BITS := --therm-bits 1 --bin-bits 2
@@ -76,20 +86,30 @@ LAYOUT_RUN = rm -rf build/layout/$(1); mkdir -p build/layout/$(1); \
 # A cell's step on the GDS after Magic: Magic writes rppd without EXTBlock (111/0), which the
 # kit's decks need to see the resistor ('signoff help drawn').
 gmrail_POST = $(KPY) -m eistapcells.cells.gmrail --extblock build/layout/gmrail.gds
+prefilter_POST = $(KPY) -m eistapcells.cells.prefilter --extblock build/layout/prefilter.gds
+prefilter_small_POST = $(KPY) -m eistapcells.cells.prefilter --extblock \
+	build/layout/prefilter_small.gds
 
 layout:
 	@set -e; $(foreach c,$(PRIMS),$(call LAYOUT_RUN,$(c),$(c),);)
+
+# One primitive's layout at its default size (make layout-capbank).
+layout-%:
+	@$(call LAYOUT_RUN,$*,$*,)
 
 # The other sizes: layout, and the schematic of the same sizes netlisted by xschem.
 # SIZE_RUN(generator, cells): each cell drawn and written with its own _ARGS.
 SIZE_RUN = $(foreach c,$(2),$(call LAYOUT_RUN,$(c),$(1),$($(c)_ARGS)); \
 	  $(PY) -m eistapcells.xschem $(1) build/xschem/$(c).sch $($(c)_ARGS);)
-ALL_SIZES := $(GMCELL_SIZES) $(ARRAY_SIZES) $(RING_SIZES) $(SHIELD_SIZES)
+ALL_SIZES := $(GMCELL_SIZES) $(ARRAY_SIZES) $(RING_SIZES) $(SHIELD_SIZES) $(CAP_SIZES)
 sizes:
 	@set -e; mkdir -p build/xschem; $(call SIZE_RUN,gmcell,$(GMCELL_SIZES))
 	@set -e; $(call SIZE_RUN,gmarray,$(ARRAY_SIZES))
 	@set -e; $(call SIZE_RUN,guardring,$(RING_SIZES))
 	@set -e; $(call SIZE_RUN,shieldline,$(SHIELD_SIZES))
+	@set -e; $(call SIZE_RUN,capbank,capbank_4u)
+	@set -e; $(call SIZE_RUN,capswitch,capswitch_wide)
+	@set -e; $(call SIZE_RUN,prefilter,prefilter_small)
 	@$(MAKE) --no-print-directory $(ALL_SIZES:%=build/netlist/%.spice)
 
 # The arrays' netlists also hang on their subcells' views.
@@ -104,13 +124,14 @@ views: layout sizes
 	@mkdir -p views/lef
 	@for c in $(PRIMS) $(RING_SIZES); do cp build/layout/$$c.lef views/lef/$$c.lef; done
 
-# The kit's KLayout LVS reads MOS as M lines: xschem's LVS netlist mode writes them.
+# The kit's KLayout LVS reads MOS as M lines, caps as C and resistors as R: xschem's LVS
+# netlist mode writes them.
 CDL_RUN = mkdir -p build/netlist "$$HOME/.xschem"; rm -f $@; \
 	  PDK=ihp-sg13g2 $(NETLIST_XSCHEM) -n -s -q -x -r --rcfile $(NETLIST_RC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' \
 	  -o build/netlist --netlist_filename $(notdir $@) $< </dev/null >$@.log 2>&1 || \
 	  { cat $@.log >&2; exit 1; }; \
-	  grep -q '^M' $@ || { echo "klvs: $@ has no M devices" >&2; exit 1; }
+	  grep -q '^[MCR]' $@ || { echo "klvs: $@ has no M, C or R devices" >&2; exit 1; }
 
 build/netlist/%.cdl: xschem/%.sch $(NETLIST_RC)
 	@$(CDL_RUN)

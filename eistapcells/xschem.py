@@ -16,6 +16,9 @@ drawing needs no wires. Ports are ipin, opin or iopin symbols in the subcircuit'
     python -m eistapcells.xschem gmarray xschem/gmarray.sch [--therm-bits 1 --bin-bits 2 ...]
     python -m eistapcells.xschem guardring xschem/guardring.sch [--nwell ...]
     python -m eistapcells.xschem shieldline xschem/shieldline.sch [--victim-um 0.3 ...]
+    python -m eistapcells.xschem capbank xschem/capbank.sch [--units 8 --unit-um 29.8]
+    python -m eistapcells.xschem capswitch xschem/capswitch.sch [--int-wn-um 2 ...]
+    python -m eistapcells.xschem prefilter xschem/prefilter.sch [--r-l-um 4.4 ...]
 
 A symbol is looked up in the kit's library first, then in the project's xschem/ (gmcell_steer.sym).
 """
@@ -259,7 +262,8 @@ def gmarray_schematic(p, cell: str = "gmarray") -> str:
 
 def main(argv=None) -> int:
     import argparse
-    from .cells import enbuf, gmarray, gmcell, gmcell_steer, gmfold, gmrail, guardring, shieldline
+    from .cells import (capbank, capswitch, enbuf, gmarray, gmcell, gmcell_steer, gmfold, gmrail,
+                        guardring, prefilter, shieldline)
     cells = {"gmcell": (gmcell, gmcell_schematic),
              "gmcell_steer": (gmcell_steer, gmcell_steer_schematic),
              "gmrail": (gmrail, gmrail_schematic),
@@ -267,7 +271,10 @@ def main(argv=None) -> int:
              "enbuf": (enbuf, enbuf.schematic_text),
              "gmarray": (gmarray, gmarray_schematic),
              "guardring": (guardring, guardring.schematic_text),
-             "shieldline": (shieldline, shieldline.schematic_text)}
+             "shieldline": (shieldline, shieldline.schematic_text),
+             "capbank": (capbank, capbank.schematic_text),
+             "capswitch": (capswitch, capswitch.schematic_text),
+             "prefilter": (prefilter, prefilter.schematic_text)}
     ap = argparse.ArgumentParser(description="Write the xschem schematic of a primitive.")
     # A sub-command a cell, so that each takes its own size options.
     sub = ap.add_subparsers(dest="cell", required=True, metavar="{" + ",".join(cells) + "}")

@@ -12,6 +12,9 @@
 #   build/netlist/gmarray.spice    .subckt gmarray, the four gmDAC halves with their buffers
 #   build/netlist/guardring.spice  .subckt guardring, the substrate ring (ports only: no device)
 #   build/netlist/shieldline.spice .subckt shieldline, the shielded line (ports only: no device)
+#   build/netlist/capbank.spice    .subckt capbank, the eight integration caps with their dummies
+#   build/netlist/capswitch.spice  .subckt capswitch, the integrate, readout and reset switches of a half
+#   build/netlist/prefilter.spice  .subckt prefilter, one side's input prefilter
 # xschem/xschemrc sources the kit's xschemrc from $PDK_ROOT and adds xschem/ for the cells' symbols.
 
 NETLIST_DIR := build/netlist
@@ -81,6 +84,22 @@ $(NETLIST_DIR)/shieldline.spice: xschem/shieldline.sch xschem/shieldline.sym $(N
 	@$(call NETLIST_RUN,1)
 	@grep -q '^\.subckt shieldline a vss$$' $@ || \
 		{ echo "netlist: $@ has no .subckt shieldline a vss" >&2; rm -f $@; exit 1; }
+
+# The integration caps, the switch cell of a half and the input prefilter (plan step 5).
+$(NETLIST_DIR)/capbank.spice: xschem/capbank.sch xschem/capbank.sym $(NETLIST_RC)
+	@$(call NETLIST_RUN,1)
+	@grep -q '^\.subckt capbank ' $@ || \
+		{ echo "netlist: $@ has no .subckt capbank" >&2; rm -f $@; exit 1; }
+
+$(NETLIST_DIR)/capswitch.spice: xschem/capswitch.sch xschem/capswitch.sym $(NETLIST_RC)
+	@$(call NETLIST_RUN,1)
+	@grep -q '^\.subckt capswitch ' $@ || \
+		{ echo "netlist: $@ has no .subckt capswitch" >&2; rm -f $@; exit 1; }
+
+$(NETLIST_DIR)/prefilter.spice: xschem/prefilter.sch xschem/prefilter.sym $(NETLIST_RC)
+	@$(call NETLIST_RUN,1)
+	@grep -q '^\.subckt prefilter in out vss$$' $@ || \
+		{ echo "netlist: $@ has no .subckt prefilter in out vss" >&2; rm -f $@; exit 1; }
 
 $(NETLIST_DIR)/tb_gmcell.spice: xschem/tb_gmcell.sch xschem/gmcell.sym xschem/gmcell.sch $(NETLIST_RC)
 	@$(call NETLIST_RUN,0)

@@ -92,7 +92,7 @@ def test_the_list_has_a_row_for_each_stretch_row_today():
 
 
 @pytest.mark.parametrize("case,what", [("pending_no_alias32.txt", "stretch row alias32"),
-                                       ("pending_no_capbank.txt", "primitive capbank")])
+                                       ("pending_no_cmfb.txt", "primitive cmfb")])
 def test_a_list_missing_an_item_fails(case, what):
     assert missing(*load(pending_path=CASES / case)) == [what]
 

@@ -24,9 +24,9 @@ Every primitive of the plan, and where it stands. A primitive that is not built 
 | enbuf | local enable buffer with a weak pull-down at its input (EN and ENB at the array) | drawn and benched in `signoff run signoff/prims.toml`: pull-down current, the state of a cut input, edges at seven corners (docs/enbuf.md) |
 | guardring | closed p+ substrate ring round a box (vss), with an n-well ring (vdd) inside for PMOS rows; ports vss (vdd) | drawn at two sizes (guardring, guardring_nw) and round gmarray's tiles; DRC, extraction and LEF pass in `signoff run signoff/prims.toml`, and its LVS stands in signoff/pending as a tool row (a cell without a device); `make ring-check` finds every gm array in the built layouts and fails on one without a closed ring tied to vss (eistapcells/checks/ring.py); the fault no_ring (docs/guardring.md) |
 | shieldline | digital line between grounded shields beside it and a plate below, for a given length and layer; ports a vss | drawn with two coupling structures (shieldline_vic, shieldline_bare); DRC, extraction and LEF pass in `signoff run signoff/prims.toml`, LVS stands in signoff/pending as a tool row; the bench shield gives the extracted coupling to a victim beside the shield per um, against the same line without shields (docs/shieldline.md) |
-| capbank | cap_cmim integration pairs (ping-pong, common-centroid) with a dummy ring | not built: own:capbank:cell, own:capbank:xschem |
-| capswitch | a half's switches: integrate select, readout, differential reset, weak switch to vref | not built: own:capswitch:cell, own:capswitch:xschem |
-| prefilter | first-order input prefilter, rppd into cap_cmim, pole 4..5 MHz | not built: own:prefilter:cell, own:prefilter:xschem |
+| capbank | the eight integration caps (10.69 pF each at cap_typ, eight 29.8 um cap_cmim units), each half's ping-pong pair interleaved common-centroid, a ring of dummy units, one Metal5 plate under all; ports top[7:0] bot | drawn at two sizes (capbank, capbank_4u) and signed off in `signoff run signoff/prims.toml`, with capswitch and prefilter on the bench capbank at seven corners: Ci, the pair's ratio, the top plate's wiring, each cap's residual after its reset, charge injection, drift while held (docs/capbank.md) |
+| capswitch | a half's switches: integrate select, readout, reset across the +/- pair and a weak switch to vref; ports g c1 c2 out m1 m2 vref int1 int1b int2 int2b rd1 rd1b rd2 rd2b rst1 rst2 vdd vss | drawn at two sizes (capswitch, capswitch_wide) and signed off in `signoff run signoff/prims.toml`, benched with capbank (docs/capbank.md) |
+| prefilter | one side's first-order input prefilter, rppd into cap_cmim, pole 4..5 MHz at tt; ports in out vss | drawn at two sizes (prefilter, prefilter_small) and signed off in `signoff run signoff/prims.toml`; its pole into the first array's input capacitance and its noise at seven corners on the bench capbank (docs/capbank.md) |
 | cmfb | continuous-time common-mode feedback, rhigh sense, inverter transconductors | not built: own:cmfb:cell, own:cmfb:xschem |
 
 The filter block and its benches are not built yet; its numbers are: the 8-bit code and its
@@ -103,7 +103,7 @@ and CI print it last. The specification itself is locked:
     docs/               the review table, datasheets of the primitives, the code study, the unit
                         study (docs/unit-study.md) and the R2 run
     scripts/            layout pictures, the code study (writes docs/coeffs_figures.md)
-    Makefile, mk/       make, make layout, make sizes, make netlist, make klvs, make centroid-check,
-                        make ring-check, make test
+    Makefile, mk/       make, make layout, make layout-CELL, make sizes, make netlist, make klvs,
+                        make centroid-check, make ring-check, make test
 
 Built files (Tcl, .mag, GDS, netlists, logs) go to build/, which git ignores.
