@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# kitgeom.py  Terminal places of the kit's device generators
+# ----------------------------------------------------------------------------
 """Where the kit's Magic device generators put a device's terminals, found by running them.
 
 The generators' geometry depends on w, l and the contact options in ways that are not worth
@@ -11,7 +14,7 @@ import re
 import shutil
 import subprocess
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from .magic import Rect
 
@@ -24,8 +27,16 @@ class DeviceGeom:
     width_um: float
     height_um: float
     labels: dict          # terminal name -> (x, y) of its label
-    gate_m2: Rect         # the Metal2 strip over the gate contact (viagate 100)
+    gate_m2: Rect | None  # the Metal2 strip over the gate contact (viagate 100), None without
     sd_m1: dict           # "D"/"S" -> Rect of the Metal1 over that contact
+    # the Metal1 over the gate contact; left out of ==, so the committed fixtures of devices
+    # that route their gates on Metal2 need not hold it
+    gate_m1: Rect | None = field(default=None, compare=False)
+
+    @property
+    def half(self) -> float:
+        """Gate centre to either contact's centre."""
+        return round(round((self.labels["S"][0] - self.labels["D"][0]) / 2 / 0.005) * 0.005, 4)
 
 
 def magicrc() -> str:
@@ -131,12 +142,15 @@ def probe(devices: dict) -> dict:
             m2 = layers.get("metal2", []) + layers.get("via1", [])
             m1 = (layers.get("metal1", []) + layers.get("via1", []) + layers.get("ndiffc", [])
                   + layers.get("pdiffc", []))
-            gate = _component(m2, *g_local)
+            # a gate without viagate has no Metal2: it is read on Metal1 alone
+            gate = shift(_component(m2, *g_local)) if m2 else None
+            gate_m1 = shift(_component(layers.get("metal1", []) + layers.get("via1", [])
+                                       + layers.get("polycont", []), *g_local))
             sd = {t: shift(_component(m1, *_label_local(os.path.join(tmp, cell + ".mag"), t)))
                   for t in ("D", "S")}
             out[key] = DeviceGeom(round(bb[2] - bb[0], 4), round(bb[3] - bb[1], 4),
                                   {k: (round(v[0], 4), round(v[1], 4)) for k, v in labels.items()},
-                                  shift(gate), sd)
+                                  gate, sd, gate_m1)
         return out
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from eistapcells import kitgeom
 from eistapcells.cells import capswitch
 from eistapcells.cells.capswitch import CapSwitchParams
 
@@ -66,7 +67,7 @@ def test_command_line_refuses(tmp_path, capsys):
 
 def draw(**sizes) -> str:
     p = CapSwitchParams(**sizes)
-    return capswitch.layout_script(p, capswitch.probe(capswitch.device_table(p)))
+    return capswitch.layout_script(p, kitgeom.probe(capswitch.device_table(p)))
 
 
 @needs_magic

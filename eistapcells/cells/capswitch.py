@@ -2,9 +2,7 @@
 # capswitch.py  Integrate, readout and reset switches of one half
 # ----------------------------------------------------------------------------
 import argparse
-import os
 import sys
-import tempfile
 from dataclasses import dataclass
 
 from .. import kitgeom, tech, xschem
@@ -111,73 +109,6 @@ def device_table(p: CapSwitchParams) -> dict:
         "rst_n": (NMOS, gen_params(p.rst_wn_um, p.rst_ln_um, True, False)),
         "weak_n": (NMOS, gen_params(p.weak_wn_um, p.weak_ln_um, True, False)),
     }
-
-
-@dataclass(frozen=True)
-class SwitchGeom:
-    """A generated device with the lower-left corner of its bounding box at (0, 0); um."""
-    width_um: float
-    height_um: float
-    labels: dict            # D, S, G -> (x, y)
-    sd_m1: dict             # D, S -> Metal1 over that contact
-    gate_m1: Rect           # Metal1 over the gate contact
-    gate_m2: Rect | None    # Metal2 over it, where the generator put a via
-
-    @property
-    def half(self) -> float:
-        """Gate centre to either contact's centre."""
-        return tech.snap((self.labels["S"][0] - self.labels["D"][0]) / 2)
-
-
-def probe(table: dict) -> dict:
-    """Draw each kind once in Magic and read its box, labels and metal back."""
-    # kitgeom.probe needs Metal2 on every gate, which these NMOS lack, so its parts are
-    # reused here with the gate read on Metal1.
-    with tempfile.TemporaryDirectory(prefix="eis_probe_") as tmp:
-        tcl = ["units microns", "load probe_top -silent"]
-        for i, (kind, (gen, params)) in enumerate(table.items()):
-            inst = f"p{i}"
-            tcl += [f"box {i * 100}um 0um {i * 100}um 0um",
-                    f"magic::gencell sg13g2::{gen} {inst} {kitgeom.gen_words(params)}",
-                    f"select cell {inst}",
-                    f"puts \"PROBE {kind} cell [instance list celldef {inst}] bb [box values]\""]
-            for t in ("D", "S", "G"):
-                tcl.append(f"findlabel {inst}/{t}; puts \"PROBE {kind} lab {t} [box values]\"")
-        tcl += ["select clear", "save probe_top", "writeall force", "quit -noprompt"]
-        found, stderr = kitgeom.run_probe(tcl, tmp, 120)
-
-        out = {}
-        for kind in table:
-            if kind not in found:
-                raise RuntimeError(f"Magic drew no device for {kind}: {stderr[-400:]}")
-            cell, bb, labels = None, None, {}
-            for words in found[kind]:
-                if words[0] == "cell":
-                    cell, bb = words[1], [float(v) for v in words[3:7]]
-                else:
-                    labels[words[1]] = (float(words[2]) - bb[0], float(words[3]) - bb[1])
-            mag = os.path.join(tmp, cell + ".mag")
-            with open(mag) as f:
-                layers = kitgeom._parse_mag(f.read())
-            g_local = kitgeom._label_local(mag, "G")
-            ox, oy = labels["G"][0] - g_local[0], labels["G"][1] - g_local[1]
-
-            def shift(r):
-                return Rect(round(r.x0 + ox, 4), round(r.y0 + oy, 4), round(r.x1 + ox, 4),
-                            round(r.y1 + oy, 4))
-
-            cuts = layers.get("via1", [])
-            m1 = layers.get("metal1", []) + cuts
-            sd = {t: shift(kitgeom._component(
-                m1 + layers.get("ndiffc", []) + layers.get("pdiffc", []),
-                *kitgeom._label_local(mag, t))) for t in ("D", "S")}
-            gate_m1 = shift(kitgeom._component(m1 + layers.get("polycont", []), *g_local))
-            m2 = layers.get("metal2", []) + cuts
-            gate_m2 = shift(kitgeom._component(m2, *g_local)) if m2 else None
-            out[kind] = SwitchGeom(round(bb[2] - bb[0], 4), round(bb[3] - bb[1], 4),
-                                   {k: (round(x, 4), round(y, 4)) for k, (x, y) in labels.items()},
-                                   sd, gate_m1, gate_m2)
-        return out
 
 
 # ----------------------------------------------------------------------------
@@ -461,7 +392,7 @@ def _rails(lay: Layout) -> None:
 
 
 def draw(p: CapSwitchParams, geom: dict, cell: str = "capswitch") -> Layout:
-    """Draw capswitch on a fresh MagicScript; geom is probe(device_table(p))."""
+    """Draw capswitch on a fresh MagicScript; geom is kitgeom.probe(device_table(p))."""
     lay = Layout(p, geom, cell)
     _half(lay, -1)
     _half(lay, +1)
@@ -501,7 +432,7 @@ def from_arguments(args) -> CapSwitchParams:
 def main(argv=None) -> int:
     def build(args):
         p = from_arguments(args)
-        return layout_script(p, probe(device_table(p)), cell=args.cell, gds_path=args.gds,
+        return layout_script(p, kitgeom.probe(device_table(p)), cell=args.cell, gds_path=args.gds,
                              lef_path=args.lef)
     return gmcell.tcl_command(argv, "capswitch", add_arguments, build)
 

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# gmcell.py  Push-pull gm unit with enable switches
+# ----------------------------------------------------------------------------
 """gmcell: the push-pull inverter gm unit with enable switches in its source legs.
 
     vddg -[XMPS, gate enb]- sp -[XMP, gate in]- out -[XMN1 .. XMNk, gate in]- sn -[XMNS, gate en]- vss
@@ -356,16 +359,31 @@ def command(argv, name: str, cls, table, script) -> int:
     return tcl_command(argv, name, lambda ap: add_arguments(ap, cls), build)
 
 
-def tcl_command(argv, name: str, add_args, build) -> int:
+def tcl_command(argv, name: str, add_args, build, extblock=None) -> int:
     """The command line of a generator: --out, --cell, --gds, --lef and add_args(ap)'s options;
-    build(args) returns the Tcl, or raises ValueError for a refusal (exit status 2)."""
+    build(args) returns the Tcl, or raises ValueError for a refusal (exit status 2). With
+    extblock (a function of a GDS path that returns the shapes it added), --extblock GDS runs
+    it on the GDS that Magic wrote, in place of the Tcl (a failure: exit status 1)."""
     ap = argparse.ArgumentParser(description=f"Write the Magic Tcl of {name}.")
-    ap.add_argument("--out", required=True, help="Tcl file to write")
+    ap.add_argument("--out", required=extblock is None, help="Tcl file to write")
     ap.add_argument("--cell", default=name, help=f"cell name (default {name})")
     ap.add_argument("--gds", help="GDS path the script writes")
     ap.add_argument("--lef", help="LEF path the script writes")
+    if extblock is not None:
+        ap.add_argument("--extblock", metavar="GDS",
+                        help="add EXTBlock over the rppd of GDS after Magic wrote it, and stop")
     add_args(ap)
     args = ap.parse_args(argv)
+    if getattr(args, "extblock", None):
+        try:
+            n = extblock(args.extblock)
+        except RuntimeError as err:
+            print(f"{name}: {err}", file=sys.stderr)
+            return 1
+        print(f"{name}: EXTBlock over the rppd of {args.extblock} ({n} shapes)")
+        return 0
+    if not args.out:
+        ap.error("--out is needed to write the Tcl")
     try:
         text = build(args)
     except ValueError as err:

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# gmrail.py  Constant-gm replica regulator that makes VDDG
+# ----------------------------------------------------------------------------
 """gmrail: the constant-gm replica regulator that makes VDDG, the rail of the gm arrays
 (architecture D1).
 
@@ -1271,33 +1274,11 @@ def add_extblock(gds_path: str) -> int:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="Write the Magic Tcl of gmrail, or add EXTBlock to "
-                                             "the GDS that Magic wrote from it.")
-    ap.add_argument("--out", help="Tcl file to write")
-    ap.add_argument("--cell", default="gmrail", help="cell name (default gmrail)")
-    ap.add_argument("--gds", help="GDS path the script writes")
-    ap.add_argument("--lef", help="LEF path the script writes")
-    ap.add_argument("--extblock", metavar="GDS", help="add EXTBlock over the rppd bars of GDS "
-                                                      "(after Magic wrote it) and stop")
-    add_arguments(ap)
-    args = ap.parse_args(argv)
-    if args.extblock:
-        n = add_extblock(args.extblock)
-        print(f"gmrail: EXTBlock over the rppd bars of {args.extblock} ({n} shapes)")
-        return 0
-    if not args.out:
-        ap.error("--out is needed to write the Tcl")
-    try:
+    def build(args):
         p = from_arguments(args)
-        text = layout_script(p, kitgeom.probe(device_table(p)), probe_labels(passive_table(p)),
-                             unit_script(), cell=args.cell, gds_path=args.gds,
-                             lef_path=args.lef)
-    except ValueError as err:
-        print(f"gmrail: {err}", file=sys.stderr)
-        return 2
-    with open(args.out, "w") as f:
-        f.write(text)
-    return 0
+        return layout_script(p, kitgeom.probe(device_table(p)), probe_labels(passive_table(p)),
+                             unit_script(), cell=args.cell, gds_path=args.gds, lef_path=args.lef)
+    return gmcell.tcl_command(argv, "gmrail", add_arguments, build, extblock=add_extblock)
 
 
 if __name__ == "__main__":

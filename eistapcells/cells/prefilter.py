@@ -10,6 +10,7 @@ from dataclasses import dataclass
 
 from .. import kitgeom, tech, xschem
 from ..magic import Rect
+from . import gmcell
 from .gmrail import Script, add_extblock
 
 PORTS = ("in", "out", "vss")
@@ -330,35 +331,10 @@ def from_arguments(args) -> PrefilterParams:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="Write the Magic Tcl of prefilter, or add EXTBlock "
-                                             "to the GDS that Magic wrote from it.")
-    ap.add_argument("--out", help="Tcl file to write")
-    ap.add_argument("--cell", default="prefilter", help="cell name (default prefilter)")
-    ap.add_argument("--gds", help="GDS path the script writes")
-    ap.add_argument("--lef", help="LEF path the script writes")
-    ap.add_argument("--extblock", metavar="GDS",
-                    help="add EXTBlock over the rppd of GDS after Magic wrote it, and stop")
-    add_arguments(ap)
-    args = ap.parse_args(argv)
-    if args.extblock:
-        try:
-            n = add_extblock(args.extblock)
-        except RuntimeError as err:
-            print(f"prefilter: {err}", file=sys.stderr)
-            return 1
-        print(f"prefilter: EXTBlock over the rppd of {args.extblock} ({n} shapes)")
-        return 0
-    if not args.out:
-        ap.error("--out is needed to write the Tcl")
-    try:
+    def build(args):
         p = from_arguments(args)
-        text = layout_script(p, probe(p), cell=args.cell, gds_path=args.gds, lef_path=args.lef)
-    except ValueError as err:
-        print(f"prefilter: {err}", file=sys.stderr)
-        return 2
-    with open(args.out, "w") as f:
-        f.write(text)
-    return 0
+        return layout_script(p, probe(p), cell=args.cell, gds_path=args.gds, lef_path=args.lef)
+    return gmcell.tcl_command(argv, "prefilter", add_arguments, build, extblock=add_extblock)
 
 
 if __name__ == "__main__":
