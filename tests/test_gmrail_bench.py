@@ -1,7 +1,6 @@
-"""The gmrail bench's readers and decks: limits from signoff/prims.toml, a waveform just past each
-limit, a rail that never rises, the worst of two values in both orders, missing or garbled
-ngspice output; and the ripple against I/(2*pi*f*C) at 1 MHz in one ngspice run."""
-
+# ----------------------------------------------------------------------------
+# test_gmrail_bench.py  Readers, decks and hand checks of the gmrail bench
+# ----------------------------------------------------------------------------
 import math
 import tomllib
 from pathlib import Path

@@ -1,12 +1,6 @@
-"""signoff/pending names everything not built yet: each stretch row of the locked specification
-and each primitive of the README's table has either a built item or a row.
-
-Built means: a stretch row's bench is a [[bench]] of signoff/afir.toml (for CELL.area_um2, a
-generator eistapcells/cells/CELL.py); a primitive is a [[cell]] of signoff/prims.toml. The faults
-are left to signoff itself, which fails a fault that has no patch unless its row is listed.
-The cases in tests/cases/ are lists written here to break one rule each; each must fail.
-"""
-
+# ----------------------------------------------------------------------------
+# test_pending.py  The pending list names everything not built
+# ----------------------------------------------------------------------------
 import re
 import tomllib
 from pathlib import Path

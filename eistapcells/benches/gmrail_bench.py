@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# gmrail_bench.py  The VDDG regulator on the block's unit load
+# ----------------------------------------------------------------------------
 """Bench gmrail: the VDDG regulator (gmrail) with the gm arrays' load of steered units.
 
 As a signoff command bench, once per corner, from the project's root:

@@ -1,6 +1,6 @@
-"""Run one ngspice deck in batch mode in its own folder, with the kit's .spiceinit, and the
-corner headers used when a bench runs on the schematic without signoff."""
-
+# ----------------------------------------------------------------------------
+# ngspice.py  One ngspice run in its own folder, and corners
+# ----------------------------------------------------------------------------
 import os
 import re
 import shutil
