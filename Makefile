@@ -36,7 +36,7 @@ KPY := PYTHONPATH=$(CURDIR) $(KLAYOUT_PYTHON)
 PRIMS := gmcell gmcell_steer gmrail gmfold enbuf gmarray guardring shieldline capbank capswitch \
 	prefilter
 # The primitives whose benches fill a datasheet (docs/CELL_figures.md).
-DATASHEETS := gmcell gmcell_steer gmrail enbuf gmarray capbank
+DATASHEETS := gmcell gmcell_steer gmrail enbuf gmarray capbank prefilter
 # Other sizes of the gm unit, drawn by the same generator and signed off for DRC, LVS and
 # extraction (signoff/prims.toml), so that the generator holds beyond its default size.
 GMCELL_SIZES := gmcell_n1 gmcell_n3 gmcell_wide
