@@ -47,7 +47,7 @@ T_STEP = 2e-9
 
 FIGURES = (("ci_min_pf", "ci_max_pf", "ratio_err_pct", "cpar_top_ff", "carry_pct",
             "cm_carry_pct", "inj_mv", "hold_pct", "rd_err_pct", "pole_mhz", "pre_noise_nv")
-           + tuple(f"carry_{c}_pct" for c in CAPS))
+           + tuple(f"carry_{c}_pct" for c in CAPS) + tuple(f"ci_{c}_pf" for c in CAPS))
 
 
 # The residual runs: the sign of the + and - halves' samples. The linear carry-over is half

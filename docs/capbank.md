@@ -108,7 +108,9 @@ The rows and their reasons are given in the following table.
 | cb_pole_tt | 4..5 MHz at tt | the plan's pole (R1); the code study chose 4.5 MHz (docs/coeffs.md) |
 | cb_pre_noise | 8 nV/rtHz | both sides' prefilters at 100 kHz, differential: with the gmDAC's 22.5 nV/rtHz (the code study at gamma 1) the sum is 23.9, and 18 nV/rtHz of the 30 nV/rtHz row remains for flicker and the bias |
 
-Measured without a limit: the top plate's wiring (cb_cpar_top, each cap less the kit's cap_cmim
+The bench also prints each cap's Ci and residual (ci_ap1_pf .. ci_bn2_pf, carry_ap1_pct ..
+carry_bn2_pct), which the block's tf takes from the same extracted cell. Measured without a limit:
+the top plate's wiring (cb_cpar_top, each cap less the kit's cap_cmim
 of the drawn size simulated alone), the common-mode residual that the weak switch leaves
 (cb_cm_carry, which the CMFB corrects while the cap integrates), and the pole at every corner
 (cb_pole). The prefilter's load is, at each corner, twice the first array's input capacitance of
