@@ -38,7 +38,8 @@ ARRAY_SCH := xschem/gmfold.sch xschem/gmfold.sym xschem/enbuf.sch xschem/enbuf.s
 netlist: $(NETLIST_DIR)/gmcell.spice $(NETLIST_DIR)/gmcell_steer.spice $(NETLIST_DIR)/tb_gmcell.spice \
 	$(NETLIST_DIR)/tb_gmcell_steer.spice $(NETLIST_DIR)/gmrail.spice $(NETLIST_DIR)/gmfold.spice \
 	$(NETLIST_DIR)/enbuf.spice $(NETLIST_DIR)/gmarray.spice $(NETLIST_DIR)/guardring.spice \
-	$(NETLIST_DIR)/shieldline.spice
+	$(NETLIST_DIR)/shieldline.spice $(NETLIST_DIR)/capbank.spice $(NETLIST_DIR)/capswitch.spice \
+	$(NETLIST_DIR)/prefilter.spice
 
 $(NETLIST_DIR)/gmcell.spice: xschem/gmcell.sch $(NETLIST_RC)
 	@$(call NETLIST_RUN,1)
@@ -118,3 +119,6 @@ schematics:
 	python3 -m eistapcells.xschem gmarray xschem/gmarray.sch
 	python3 -m eistapcells.xschem guardring xschem/guardring.sch
 	python3 -m eistapcells.xschem shieldline xschem/shieldline.sch
+	python3 -m eistapcells.xschem capbank xschem/capbank.sch
+	python3 -m eistapcells.xschem capswitch xschem/capswitch.sch
+	python3 -m eistapcells.xschem prefilter xschem/prefilter.sch
