@@ -173,9 +173,9 @@ measured (0.9 %). The noise, sqrt(2 x 4kTR) at 300.15 K, is 4.52 nV/rtHz against
   run). The readout and integrate gates are 4/0.13 and 8/0.13 um since; one gate of that size
   measured 18.7 kOhm at the same point.
 - The integrate gate is in series with the gm output. Its resistance against the array's output
-  resistance (about 2.3 MOhm for gm*ro 100 at 43 uS) costs about 0.4% of the charge at the top
-  of the swing at ss_cold (by hand, from 9 kOhm for the pair of gates), and less elsewhere. The
-  bench's ideal current source does not see it; the block's benches do.
+  resistance (about 2.3 MOhm for gm*ro 100 at 43 uS) costs about 0.8 % of the charge at the top
+  of the swing at ss_cold (by hand, from the 18.7 kOhm above), and less elsewhere. The bench's
+  ideal current source does not see it; the block's benches will.
 - In the extraction the two caps of a pair couple by 44 fF (0.4 % of Ci), mostly where a track
   runs beside the other cap's units; this is what cb_hold measures. Tracks of different halves
   are shielded from each other.
