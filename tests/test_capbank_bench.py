@@ -8,7 +8,7 @@ import pytest
 
 from eistapcells.benches import capbank_bench as b
 from eistapcells.benches.figures import FigureError
-from eistapcells.benches.ngspice import corner_header, run
+from eistapcells.benches.ngspice import SimulationError, corner_header, run
 from eistapcells.cells.capbank import CapBankParams
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -162,7 +162,7 @@ def test_phases_keep_every_cap_apart():
 def test_unknown_corner_and_sample():
     with pytest.raises(b.BenchError):
         b.carry_deck(Path("h"), [], "tt", 1.2, "zero")
-    with pytest.raises(b.BenchError):
+    with pytest.raises(SimulationError, match="unknown corner"):
         b.inputs(True, "nokit_corner", None)
 
 

@@ -274,7 +274,7 @@ def test_ripple_against_hand_calculation(tmp_path):
     header.write_text(corner_header("tt"))
     i_a, c_f = 1.0e-6, 200e-12
     # xschem's netlist of gmrail brings the unit's subcircuit with it
-    unit_line = "" if g._defines(rail, "gmcell_steer") else f".include {unit}"
+    unit_line = "" if g.defines(rail, "gmcell_steer") else f".include {unit}"
     log = run(HAND.format(i_a=i_a, c_f=c_f, header=header, rail=rail, unit=unit_line), tmp_path,
               "hand")
     v_op = float(log.split("v(vddg) = ")[1].split()[0])

@@ -9,7 +9,7 @@ from pathlib import Path
 from ..cells.capbank import CapBankParams
 from .command import bench_main
 from .figures import FigureError, parse_figures
-from .ngspice import CORNERS, SimulationError, corner_header, run, signoff_env
+from .ngspice import CORNERS, SimulationError, defines, run, schematic_inputs, signoff_env
 
 HALVES = ("ap", "an", "bp", "bn")
 CAPS = tuple(f"{h}{k}" for h in HALVES for k in (1, 2))     # top[0] .. top[7]
@@ -298,25 +298,13 @@ def measure(header: Path, netlists, folder: Path, corner: str, vdd_v: float) -> 
     return figures
 
 
-def _defines(netlist: Path, cell: str) -> bool:
-    return any(line.split()[:2] == [".subckt", cell]
-               for line in Path(netlist).read_text().lower().splitlines())
-
-
 def inputs(schematic: bool, corner: str | None, run_dir: Path | None,
            netlists: list | None = None) -> tuple:
     """(header, netlists, folder, corner, vdd) from signoff's environment, or with --schematic
     the kit's corner libraries and build/netlist (or the given netlists)."""
     if schematic:
-        corner = corner or "tt"
-        if corner not in CORNERS:
-            raise BenchError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+        header, folder, corner, vdd_v = schematic_inputs(corner, run_dir, "capbank")
         netlists = [Path(n) for n in (netlists or [f"build/netlist/{c}.spice" for c in CELLS])]
-        folder = run_dir or Path("build/bench/capbank") / corner
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(corner_header(corner))
-        vdd_v = CORNERS[corner][2]
     else:
         header, netlist, folder = signoff_env(False, "this bench measures corners only")
         netlists = [netlist]
@@ -328,7 +316,7 @@ def inputs(schematic: bool, corner: str | None, run_dir: Path | None,
         if not n.is_file():
             raise BenchError(f"netlist not found: {n}")
     for cell in CELLS:
-        if not any(_defines(n, cell) for n in netlists):
+        if not any(defines(n, cell) for n in netlists):
             raise BenchError(f"no .subckt {cell} in {', '.join(map(str, netlists))}")
     return header, netlists, folder, corner, vdd_v
 

@@ -50,7 +50,7 @@ import numpy as np
 from .. import coeffs, dac, pwl
 from .command import bench_main
 from .figures import FigureError, parse_figures
-from .ngspice import (CORNERS, SINGULAR_FIRST_STEP, SimulationError, corner_header, run,
+from .ngspice import (SINGULAR_FIRST_STEP, SimulationError, defines, run, schematic_inputs,
                       signoff_env)
 
 UNITS = 1020                 # every unit of the block, biased all the time
@@ -241,12 +241,6 @@ def _load_lines(non: int) -> str:
     return "\n".join(lines)
 
 
-def _defines(netlist: Path, cell: str) -> bool:
-    """True where a netlist holds .subckt cell (xschem's netlist of gmrail brings its units)."""
-    return any(line.split()[:2] == [".subckt", cell]
-               for line in Path(netlist).read_text().lower().splitlines())
-
-
 def _stand_ins(vbias_v: float | None) -> str:
     """The load's input bias, output common mode and dump: ideal copies of vref (vbias_v None),
     or held at vbias_v, the level vref reached in the start-up run. With copies the bench has
@@ -263,7 +257,7 @@ def _stand_ins(vbias_v: float | None) -> str:
 def _common(header: Path, rail: Path, unit: Path, vdd_source: str,
             vbias_v: float | None = None) -> str:
     # the extracted rail is flat, so its load units come from their own netlist
-    unit_line = "" if _defines(rail, "gmcell_steer") else f".include {Path(unit).resolve()}"
+    unit_line = "" if defines(rail, "gmcell_steer") else f".include {Path(unit).resolve()}"
     return f"""* supply, regulator, and the load's nodes as the block holds them
 .include {Path(header).resolve()}
 .include {Path(rail).resolve()}
@@ -540,19 +534,12 @@ def summarize(loops: dict, pms: list, ugfs: list, su: dict, rip_mv: float, ring:
 def _inputs(schematic: bool, corner: str | None, run_dir: Path | None) -> tuple:
     """(header, gmrail netlist, unit netlist, folder, vdd)."""
     if schematic:
-        corner = corner or "tt"
-        if corner not in CORNERS:
-            raise BenchError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+        header, folder, _, vdd_v = schematic_inputs(corner, run_dir, "gmrail")
         rail, unit = Path("build/netlist/gmrail.spice"), Path("build/netlist/gmcell_steer.spice")
-        folder = run_dir or Path("build/bench/gmrail") / corner
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(corner_header(corner))
-        vdd_v = CORNERS[corner][2]
     else:
         header, rail, folder = signoff_env(False, "this bench measures corners only")
         # the bench's cells are gmrail and gmcell_steer (signoff/prims.toml): one netlist
-        if not _defines(rail, "gmcell_steer"):
+        if not defines(rail, "gmcell_steer"):
             raise BenchError(f"{rail} holds no gmcell_steer: the bench's cells must list it")
         unit = rail
         vdd_v = float(os.environ.get("SIGNOFF_VDD", "nan"))

@@ -95,6 +95,25 @@ def run(deck_text: str, run_dir: Path, name: str, timeout_s: float = 1800,
     return proc.stdout
 
 
+def schematic_inputs(corner: str | None, run_dir: Path | None, bench: str) -> tuple:
+    """(header, folder, corner, vdd) of a run on the schematic: the corner's header from the
+    kit's libraries (tt unless named) in run_dir or build/bench/BENCH/CORNER."""
+    corner = corner or "tt"
+    if corner not in CORNERS:
+        raise SimulationError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+    folder = Path(run_dir or Path("build/bench") / bench / corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(corner_header(corner))
+    return header, folder, corner, CORNERS[corner][2]
+
+
+def defines(netlist: Path, cell: str) -> bool:
+    """True where a netlist holds .subckt cell."""
+    return any(line.split()[:2] == [".subckt", cell.lower()]
+               for line in Path(netlist).read_text().lower().splitlines())
+
+
 def signoff_env(seed_ok: bool, why_not: str = "") -> tuple:
     """(header, netlist, run folder) of a signoff command bench from SIGNOFF_HEADER,
     SIGNOFF_NETLIST and SIGNOFF_DIR; a mismatch sample (SIGNOFF_SEED) is refused unless seed_ok,
