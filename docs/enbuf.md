@@ -56,7 +56,7 @@ the first inverter's trip point vtrip_v).
 |---|---|---|
 | enbuf_ipd | <= 50 nA | 38 lines: at most 1.9 uA from the drivers with every line high |
 | enbuf_open | <= 50 mV | a cut line leaves its segment off (R5) |
-| enbuf_rise, enbuf_fall | <= 2 ns | sharp edges at the array: 3% of a 62.5 ns tap |
+| enbuf_rise, enbuf_fall | <= 2 ns | 3% of a 62.5 ns tap into the lumped 300 fF (Known limits) |
 | enbuf_release, enbuf_vtrip | measured | the open_enable fault's transient and the datasheet |
 
 The figures are in docs/enbuf_figures.md, from `signoff run signoff/prims.toml` in the CI run
@@ -72,8 +72,11 @@ on a clean clone of commit 652f20b (`make datasheets`).
 - **Hysteresis:** the keeper holds the line low until the driver overcomes it.
 - **Coupling:** a spike on a cut line past the trip point would turn the segment on for the
   release time.
-- **The edges' load is lumped:** 300 fF without the line's resistance; the far end of a 2 mm
-  Metal4 line is slower. The extracted array's line capacitance is the next issue's.
+- **The edges' load is lumped:** the 2 ns rows hold into 300 fF without the line's resistance.
+  The drawn array's lines, with their wiring and 32 units each, load the buffer more, so its
+  edges there are slower than 2 ns, and ENB falls before EN rises because EN comes one inverter
+  later. A steered unit's one-tap charge then exceeds D2's 5 % budget at ss_cold and ss_hot
+  (issue 28; pending own:gmarray:enable_edges).
 - **ipd's margin is 25% at ff_hot,** over corners only; mismatch is not run on the cell.
 - The bench cuts a driven line with an ideal switch rather than starting from uic, which put the
   chain's inner nodes at 0 V and released about 20 times too fast; its release time depends on

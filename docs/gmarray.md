@@ -215,9 +215,11 @@ What they say:
   (7.0..7.5 % of Ci), about the design review's R10 estimate of 0.8 pF. The output net's wiring
   is 194..236 fF a half (already near the budget) and each on unit adds 2.0 fF of its node o
   (0.39 fF off), 268 units a net. The arr_cout row is a stretch row while it misses; the miss is
-  own:gmarray:cout. The model puts f3db at 0.3936 MHz with 7 % of Ci for the design code (Code
-  study, section 5), just above the row's 0.39; closing it needs a smaller node o (the switches'
-  drains and the unit's wiring) or a cascode between the units and the output net.
+  own:gmarray:cout. For units whose gm is flat in frequency the model puts f3db at 0.3936 MHz
+  with 7 % of Ci for the design code (Code study, section 5), just above the row's 0.39. The
+  drawn unit's gm is not flat (docs/gmcell_steer.md), so this margin does not hold for the
+  array as drawn (pending afir:spec:f3db). Closing the capacitance needs a smaller node o (the
+  switches' drains and the unit's wiring) or a cascode between the units and the output net.
 - **Cin** is 20..22 pF a half, on or off alike (the steered units stay biased): 83 fF a unit
   (the plan's estimate: 68 on, 14 off for the gated unit) and 3.6 pF of input wiring. It is the
   prefilter's load: a 4.5 MHz pole on 21 pF needs about 1.7 kOhm.

@@ -49,7 +49,7 @@ signoff/prims.toml`:
   tb_gmcell on xschem/tb_gmcell_steer.sch (every unit's dump held at the trip point);
 - steer_toggle: `python3 -m eistapcells.benches.unit_toggle --cell gmcell_steer`, the unit study's
   one-tap enable pulse and enable step, and the pulse again with the outputs 150 mV above the
-  dump;
+  dump, with en and enb driven by ideal complementary 1 ns edges;
 - steer_mm: `python3 -m eistapcells.benches.unit_mm --cell gmcell_steer`, 40 seeded samples at tt,
   each unit's gm against a bank of 16 units, each measured against itself (gmcell has the same
   row, which closes its open mismatch item).
@@ -66,13 +66,22 @@ signoff/prims.toml`:
 | steer_settle, steer_c_share, steer_vddg, steer_vtrip | measured | the model's share_f and the rail's design |
 
 The figures of the last run are in docs/gmcell_steer_figures.md (`make datasheets` writes it from
-build/signoff/prims). Read off that table: toggle charge 9e-5 .. 9e-4 % of a tap, settling 0.50 ..
-0.93 ns, sigma(gm)/gm 2.6% over 40 samples, and 1.08 .. 1.32 fF of output capacitance joining the
-integration node at each steering on the extracted unit, against 0.67 .. 0.87 fF on the schematic
-(docs/unit-study_figures.md): the drawn o node and its switches add about half.
+build/signoff/prims). Read off that table: toggle charge 9e-5 .. 9e-4 % of a tap with ideal
+complementary 1 ns enable edges, settling 0.50 .. 0.93 ns, sigma(gm)/gm 2.6% over 40 samples, and
+1.08 .. 1.32 fF of output capacitance joining the integration node at each steering on the
+extracted unit, against 0.67 .. 0.87 fF on the schematic (docs/unit-study_figures.md): the drawn o
+node and its switches add about half.
 
 ## What the block must carry
 
+- Its gm falls with frequency because of its long series NMOS (2 x 0.15/29 um, the unit the
+  plan measures in *eistapcells: architecture*, D4), so it is not flat over the filter's band
+  and stopband.
+- Its enable edges. The toggle charge above is measured with ideal edges. At the drawn array
+  each enbuf drives a line's wiring and 32 units, so the edges are slower and ENB falls before EN
+  rises. While both switches are off the unit's signal current collects on o and joins out when
+  EN rises, which lengthens the tap. The one-tap charge then exceeds D2's 5 % at ss_cold and
+  ss_hot (issue 28; pending own:gmarray:enable_edges).
 - Its current: 1020 x 17.6 nA = 18.0 uA at tt, 26.6 uA at ff_hot. The 60 uA row holds with room;
   D3's 25 uA target at tt leaves 7 uA for the CMFB, the rail and the enable buffers (pending:
   own:afir:supply_tt_target).

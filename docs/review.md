@@ -15,7 +15,7 @@ unless its state says so.
 | R3 | a unit in weak inversion makes the gain rise under the blocker, which a signed drop figure would pass | D2 corner study (gm/I and the describing-function gain change); blocker and blocker_tr rows as magnitudes | partly: the unit study (docs/unit-study.md; `python3 -m eistapcells.benches.unit_study`) measures the describing-function gain change at every corner: the chosen unit rises 0.02..0.29 dB at 58 mV (0.04..0.49 dB at 75 mV), units in weak inversion 0.85..5.9 dB; gm/I at most 33.4 /V, held by signoff rows gm_over_i and steer_gm_over_i. The blocker and blocker_tr rows of the block: step 7 |
 | R4 | the carry-over transient saw only path A's first cap pair, from an operating point | the no_reset fault naming its cap; a tf test that flags a cap with carry-over | partly: the bench capbank starts with every cap in reset and reads each of the eight caps after its own 0.25 us reset on the extracted bank and switch cells, at seven corners: at most 0.024 % (`signoff run signoff/prims.toml` on commit 269af61, row cb_carry; docs/capbank.md); a switch cell without cap 1's reset (tests/cases/capswitch_noreset.spice) keeps 91.0 % of each cap 1's sample and passes cap 2 (tests/test_capbank_bench.py). The no_reset fault and tf: steps 6 and 7 |
 | R5 | cutting one enable line leaves the other leg conducting | open_enable fault cut before a local enable buffer with a weak pull-down; the model's prediction of its effect with margin | partly: the buffer exists: enbuf (docs/enbuf.md) makes EN and ENB from each line, and its pull-down (a diode chain with a keeper) holds a cut input low: its bench gives the open state, pull-down current and edges at seven corners on the extracted cell (rows enbuf_open, enbuf_ipd, enbuf_rise, enbuf_fall in `signoff run signoff/prims.toml`; figures in docs/enbuf_figures.md). gmarray puts one buffer on each of the 38 lines, so a line cut before its buffer turns its segment off in both halves of the path (docs/gmarray.md). The model predicts 44.23 dB of stop with segment 8 dead in one path, a margin of 0.77 dB on the 45 dB row where the plan asks for 2 dB; with 10% unit mismatch 5 of the first 40 samples pass (docs/coeffs.md, docs/coeffs_figures.md section 4). The margin is short: the fault's row stays open in signoff/pending. The fault itself: step 7 |
-| R6 | the static .op per tap state cannot see the charge a long unit moves when it toggles | D2 study of toggle charge and settling; tf step (2); tones at 9.98, 16.1, 32.1 MHz | partly: the unit study measures the signal charge of a one-tap enable pulse against gm*Tw at every corner: the gated unit moves 1.42..1.65 times a tap's charge more at its provisional size and still 7% at 0.15/4 um, where it fails gm/I and gm*ro, so the steered variant of D2 was drawn (gmcell_steer): its excess is under 0.001 % of a tap on the extracted cell (signoff row steer_toggle, at most 5%); the model places toggle charge and the steered unit's output-node sharing at the code's edges. tf step (2) and the tones: steps 6 and 7 |
+| R6 | the static .op per tap state cannot see the charge a long unit moves when it toggles | D2 study of toggle charge and settling; tf step (2); tones at 9.98, 16.1, 32.1 MHz | partly: the unit study measures the signal charge of a one-tap enable pulse against gm*Tw at every corner: the gated unit moves 1.42..1.65 times a tap's charge more at its provisional size and still 7% at 0.15/4 um, where it fails gm/I and gm*ro, so the steered variant of D2 was drawn (gmcell_steer): with ideal complementary 1 ns enable edges its excess is under 0.001 % of a tap on the extracted cell (signoff row steer_toggle, at most 5%), but at the drawn array's slower, skewed edges it exceeds 5 % at ss_cold and ss_hot (own:gmarray:enable_edges); the model places toggle charge and the steered unit's output-node sharing at the code's edges. tf step (2) and the tones: steps 6 and 7 |
 | R7 | forming a tone's response from one sample of each path is ill-conditioned | tones at input phases 0 and 90 degrees after a zero-input run; a test with a known synthetic response | partly: the sampling plan and its fit (eistapcells/toneplan.py): condition number 1 at every tone with two phases, singular at 2.0 and 47.5 MHz with one (docs/coeffs_figures.md section 7); tests/test_toneplan.py recovers a known synthetic response of four unequal slots at all eleven tones to 1e-9 and refuses the singular fit. The bench itself: step 7 |
 | R8 | the transient benches did not fit the CI budget | docs/budget.md before the block is simulated; CI time of each landing | open: step 6; CI holds the primitives only: `.ci/run` on a clean clone of commit e843a8b took 79 s on this 8-core machine; on 400c44e (gmcell and gmcell_steer with their toggle and 2 x 40 mismatch samples; 340 tests) 2 min 54 s wall, 9.4 core-minutes of user time; on b5a399e (with gmrail and its bench) 12 min 5 s; on 652f20b (with gmfold, enbuf and the gm arrays at 8 and 3 bits; 617 tests) 15 min 38 s wall, 71.8 core-minutes of user time; signoff's extraction check took 656 s of the primitives' run, about all of it the 8-bit array's (692 s for that cell alone in a scratch run of the same tree) |
 

@@ -17,7 +17,7 @@ libraries; signoff then holds the chosen unit's rows on its extracted layout
 | white noise (gamma), flicker corner | `.noise` of the output current (held at vtrip through a 1 V/A sense), 1 Hz..1 GHz | gamma = S_floor/(4kT gm); the PSD's floor must hold within 20% for half a decade; corner where S = 2 S_floor below it |
 | mismatch sigma(gm)/gm | 100 units of the corner's mismatch library (fixed seed a corner) at the corner's VDDG, each gm from its own currents at +-5 mV | sample sigma over mean |
 | gain change under a sine of 40, 58, 75 mV | `.dc` of the static transfer, output held at vtrip | describing function: gm averaged over v0 + A sin(theta) against gm(v0) |
-| toggle charge and settling | a one-tap (62.5 ns) enable pulse on two units at vtrip +- 10 mV against two held on, watched 2.5 us; an enable step | (signal charge of the pulse)/(gm Tw 20 mV) - 1; settling to 1% of the step, and the record's last tenth must hold within 1% or the figure is refused |
+| toggle charge and settling | a one-tap (62.5 ns) enable pulse, ideal complementary 1 ns edges, on two units at vtrip +- 10 mV against two held on, watched 2.5 us; an enable step | (signal charge of the pulse)/(gm Tw 20 mV) - 1; settling to 1% of the step, and the record's last tenth must hold within 1% or the figure is refused |
 
 58 mV is the blocker's 75 mV peak a side through the prefilter at 5.01 MHz with R and C both 10%
 low (second review, case 4); the 1 dB row is applied there. The transient decks run at reltol
