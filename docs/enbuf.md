@@ -75,8 +75,9 @@ on a clean clone of commit 652f20b (`make datasheets`).
 - **The edges' load is lumped:** the 2 ns rows hold into 300 fF without the line's resistance.
   The drawn array's lines, with their wiring and 32 units each, load the buffer more, so its
   edges there are slower than 2 ns, and ENB falls before EN rises because EN comes one inverter
-  later. A steered unit's one-tap charge then exceeds D2's 5 % budget at ss_cold and ss_hot
-  (issue 28; pending own:gmarray:enable_edges).
+  later. While both switches of a steered unit are off, its signal current collects on o and
+  joins out when EN rises, which lengthens the tap. Its one-tap charge then exceeds D2's 5 %
+  budget at ss_cold and ss_hot (issue 28; pending own:gmarray:enable_edges).
 - **ipd's margin is 25% at ff_hot,** over corners only; mismatch is not run on the cell.
 - The bench cuts a driven line with an ideal switch rather than starting from uic, which put the
   chain's inner nodes at 0 V and released about 20 times too fast; its release time depends on

@@ -49,7 +49,7 @@ signoff/prims.toml`:
   tb_gmcell on xschem/tb_gmcell_steer.sch (every unit's dump held at the trip point);
 - steer_toggle: `python3 -m eistapcells.benches.unit_toggle --cell gmcell_steer`, the unit study's
   one-tap enable pulse and enable step, and the pulse again with the outputs 150 mV above the
-  dump, with en and enb driven by ideal complementary 1 ns edges;
+  dump;
 - steer_mm: `python3 -m eistapcells.benches.unit_mm --cell gmcell_steer`, 40 seeded samples at tt,
   each unit's gm against a bank of 16 units, each measured against itself (gmcell has the same
   row, which closes its open mismatch item).
@@ -77,11 +77,8 @@ node and its switches add about half.
 - Its gm falls with frequency because of its long series NMOS (2 x 0.15/29 um, the unit the
   plan measures in *eistapcells: architecture*, D4), so it is not flat over the filter's band
   and stopband.
-- Its enable edges. The toggle charge above is measured with ideal edges. At the drawn array
-  each enbuf drives a line's wiring and 32 units, so the edges are slower and ENB falls before EN
-  rises. While both switches are off the unit's signal current collects on o and joins out when
-  EN rises, which lengthens the tap. The one-tap charge then exceeds D2's 5 % at ss_cold and
-  ss_hot (issue 28; pending own:gmarray:enable_edges).
+- Its enable edges. At the drawn array they are slower than the bench's and ENB leads EN, so
+  the one-tap charge exceeds D2's 5 % at ss_cold and ss_hot (docs/enbuf.md, Known limits).
 - Its current: 1020 x 17.6 nA = 18.0 uA at tt, 26.6 uA at ff_hot. The 60 uA row holds with room;
   D3's 25 uA target at tt leaves 7 uA for the CMFB, the rail and the enable buffers (pending:
   own:afir:supply_tt_target).
